@@ -1,0 +1,48 @@
+# papilla-steps
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlists logic test regulate signoff clean
+
+all: netlists logic
+
+# Netlist each leaf cell as a subcircuit
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# Synthesise the logic and write it as kit cells
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+logic: build/logic/rail_select.spice
+
+build/logic/rail_select.spice: rtl/rail_select.sv scripts/synth.tcl scripts/gates_to_spice.tcl
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c scripts/synth.tcl -- build/logic/rail_select.json
+	tclsh scripts/gates_to_spice.tcl build/logic/rail_select.json $(STDCELLS) rail_select $@
+
+# Run the regulation bench at typical
+regulate: all
+	signoff sim signoff/rectifier.toml regulate --corner tt
+
+# Build, run the project's tests, then sign off every configuration
+test: all
+	tclsh tests/run.tcl
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "open items in signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

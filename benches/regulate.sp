@@ -1,0 +1,72 @@
+Multi-rail rectifier regulation over 12 coil cycles
+
+.include ../spice/rectifier.spice
+
+* Supplies and mid rail
+vdda vdda 0 {vdd}
+vddl vddl 0 {vlogic}
+vmidsrc vmidsrc 0 1.5
+rmid vmidsrc vmid 0.5
+
+.include include/coil.spice
+
+* Rails, 47 nF and 20 uA each, starting 30 mV below their nominal taps
+.include include/rails.spice
+.ic v(rail1)=1.536 v(rail2)=1.602 v(rail3)=1.668 v(rail4)=1.734 v(rail5)=1.800
+
+* Clock, reset and trim code 4 from the bench
+vclk clksrc 0 pulse(0 {vlogic} 0.25u 2n 2n 498n 1u)
+rclk clksrc clk 100
+vrst rstsrc 0 pwl(0 0 1u 0 1.005u {vlogic})
+rrst rstsrc rst_n 1k
+vtrim2 trim2src 0 {vdd}
+rtrim2 trim2src trim2 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 trim2 rectifier
+
+* Gear integration with device bypass. Trapezoidal steps ring on the logic's nodes and took
+* four times as long for the same waveforms.
+.options method=gear bypass=1 trtol=20 abstol=1e-10 vntol=1e-5 chgtol=1e-14
+
+.control
+save v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(coil) v(vmid)
++ v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5)
++ i(vdda) i(vddl) v(vdda) v(vddl)
+tran 5n 96u 0 20n
+
+* Rail minus tap over the last five coil cycles
+let window_lows = vector(5)
+let window_highs = vector(5)
+let in_window = 0
+foreach rail 1 2 3 4 5
+  let difference = v(rail$rail) - v(xdut.tap$rail)
+  meas tran low_$rail min difference from=56u to=96u
+  meas tran high_$rail max difference from=56u to=96u
+  meas tran mean_$rail avg v(rail$rail) from=56u to=96u
+  let index = $rail - 1
+  let window_lows[index] = low_$rail
+  let window_highs[index] = high_$rail
+  let in_window = in_window + (low_$rail ge -0.06) * (high_$rail le 0.1)
+end
+
+* Power from both supplies over the same cycles
+let power_a = -v(vdda) * i(vdda)
+let power_l = -v(vddl) * i(vddl)
+meas tran average_a avg power_a from=56u to=96u
+meas tran average_l avg power_l from=56u to=96u
+
+let rail_low_mv = 1000 * vecmin(window_lows)
+let rail_high_mv = 1000 * vecmax(window_highs)
+let quiescent_uw = 1e6 * (average_a + average_l)
+let vdda_uw = 1e6 * average_a
+let vddl_uw = 1e6 * average_l
+echo "rail_low_mv = $&rail_low_mv"
+echo "rail_high_mv = $&rail_high_mv"
+echo "rails_in_window = $&in_window"
+echo "quiescent_uw = $&quiescent_uw"
+echo "vdda_uw = $&vdda_uw"
+echo "vddl_uw = $&vddl_uw"
+.endc
+.end

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan, and who worked concrete cases through it by hand. A second reading of the plan added three
+cases (R7 to R9). Each finding below is entered with its failing case, its severity, the fix as
+built, and the test or run that covers it. A run named here is a bench of
+``signoff/rectifier.toml`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R1
+     - At ss, 3.0 V, 0 C the coil crosses rail 5 with both comparator inputs near 1.83 V. A
+       PMOS pair there leaves the tail under 0.1 V, the self-biased current collapses and the
+       turn-on error reaches about 55 mV.
+     - serious
+     - Both inputs of ``slope_comparator`` pass through matched ``nfet_05v0_nvt`` source
+       followers that shift them down before the Bazes pair.
+     - ``cmsweep`` at every corner: supply current within 20 % of its value at 1.66 V and
+       residual timing within 40 ns from 1.45 to 1.95 V (rows ``cm_current`` and
+       ``cm_residual``). ``turnon`` and ``regulate`` at the slow corner.
+   * - R2
+     - Switch 5 is closed and RST_N falls 50 ns later. The muxes follow watch to rail 1, fire
+       stays high and stop stays low, so switch 5 stays closed and rail 5 follows the coil.
+     - serious
+     - The gate drive of each ``switch_driver`` is gated by its shifted watch and charge, and a
+       shifted RST_N clears the driver. The shifters come up in reset with VDDL absent.
+       ``rail_select`` clears charge asynchronously.
+     - ``safety``: RST_N asserted 50 ns into a rail 5 conduction, and a VDDA ramp with VDDL,
+       VMID and the coil live (rows ``reset_open`` and ``powerup_closed``).
+   * - R3
+     - After a coil dropout the watchdog moves watch to rail 1 at 60 degrees with the coil
+       above rail 1, fire is low, and the switch closes with 0.21 V across it.
+     - serious
+     - A watchdog advance in ``rail_select`` loads watch with charge low. Charge rises only at
+       a normal load after the next synchronised fall of fire.
+     - Logic case "watchdog advances with charge low" and "charge still low while fire is
+       high" in ``tests/logic/rail_select_cases.sv``. The macro run with the EMF returning in
+       antiphase is not built yet and is listed in ``signoff/pending``.
+   * - R4
+     - A load four clocks after fire falls leaves the muxes and slope front ends about 0.3 us
+       before the next crossing, and stop can still be high when fire rises.
+     - minor
+     - ``rail_select`` loads watch and charge on the clock edge after the second synchroniser
+       stage sees fire fall, at most three clock periods after the fall.
+     - Logic cases "unchanged two clocks after the fall" and "loaded within three clocks".
+       ``turnon`` changes watch at the latest load time before each crossing and counts
+       crossings where stop is high as fire rises (row ``stop_low_at_fire``).
+   * - R5
+     - With VDDA absent every PMOS rail switch sees its gate and well at 0 V and conducts, tying
+       the rails to the coil.
+     - minor
+     - The power-up order (VDDA and VDDL with RST_N low before VMID and the coil) is a stated
+       operating condition.
+     - Power-up run with VDDA ramped last: not built yet, listed in ``signoff/pending``.
+   * - R6
+     - Sized for 5 Ohm, switch 5 needs 45 to 60 pC of gate charge a cycle and the efficiency
+       falls to about 81 %.
+     - minor
+     - ``rail_switch`` is sized against its gate charge (see the datasheet for the figures of
+       this cut). The power budget books 25 uW for drivers and gates.
+     - ``quiescent_uw`` of ``regulate`` at tt, and the energy of one visit
+       (``visit_energy_pj``) printed by ``turnon``. Efficiency on the model is not built yet.
+   * - R7
+     - The drawn blocks have no configuration of kind analog, so DRC, LVS and extraction are
+       never enforced, and a turn-on error read from the schematic passes a wrong layout.
+     - serious
+     - The turn-on row is held open until the coil comparator and switch driver are drawn and
+       have configurations of kind analog whose extracted netlists ``turnon`` simulates.
+     - ``signoff/pending`` rows for both layouts and for ``turnon_error``.
+   * - R8
+     - A start-up leg too weak at the slow corner passes a fast VDDA ramp, because the ramp's
+       displacement current through the mirror gate starts the loop by itself.
+     - serious
+     - ``startup`` also releases the reference from a forced zero-current state with VDDA
+       already steady, and reports the slower of the two settling times.
+     - ``startup`` at every corner (row ``ref_startup``).
+   * - R9
+     - Turn-on error taken at the gate midpoint hides the time the large gate still needs to
+       reach the switch threshold.
+     - minor
+     - ``turnon`` takes COIL minus RAIL when the first switch transistor reaches its threshold,
+       from replicas at 0.1 uA per square with the source at each rail voltage and the body
+       effect of the switch's own well.
+     - ``turnon`` (row ``turnon_error``).

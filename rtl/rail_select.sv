@@ -1,0 +1,75 @@
+// Rail selection
+
+module rail_select (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       fire,
+    input  logic [4:0] low,
+    output logic [4:0] watch,
+    output logic       charge
+);
+
+    localparam int WatchdogCycles = 16;
+
+    logic [2:0] fire_sync;
+    logic       fire_fell;
+    logic [3:0] silent;
+    logic       watchdog;
+    logic [4:0] next_rail;
+
+    // Synchronise fire; the third stage only marks the edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fire_sync <= 3'b000;
+        end else begin
+            fire_sync <= {fire_sync[1:0], fire};
+        end
+    end
+
+    assign fire_fell = fire_sync[2] & ~fire_sync[1];
+
+    // Count clocks since the last coil cycle
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            silent <= '0;
+        end else if (fire_fell || watchdog) begin
+            silent <= '0;
+        end else begin
+            silent <= silent + 4'd1;
+        end
+    end
+
+    assign watchdog = (silent == 4'(WatchdogCycles - 1));
+
+    // Pick the first rail after the watched one that is below its tap, else the lowest
+    logic [4:0] above;
+    logic [4:0] later;
+
+    assign above = ~((watch << 1) - 5'd1);
+    assign later = low & above;
+
+    always_comb begin
+        if (later != 5'b00000) begin
+            next_rail = later & (~later + 5'd1);
+        end else if (low != 5'b00000) begin
+            next_rail = low & (~low + 5'd1);
+        end else begin
+            next_rail = watch;
+        end
+    end
+
+    // Load a new watch at each coil cycle; the watchdog moves on with charge low
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            watch  <= 5'b00001;
+            charge <= 1'b0;
+        end else if (fire_fell) begin
+            watch  <= next_rail;
+            charge <= |low;
+        end else if (watchdog) begin
+            watch  <= {watch[3:0], watch[4]};
+            charge <= 1'b0;
+        end
+    end
+
+endmodule

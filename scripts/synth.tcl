@@ -1,0 +1,23 @@
+# Logic synthesis to sky130_fd_sc_hd
+
+yosys -import
+
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+set output [lindex $::argv 0]
+
+# Read and map
+read_slang rtl/rail_select.sv
+synth -top rail_select -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
+opt_clean -purge
+
+# Tie constants to a tie cell
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+setundef -zero
+opt_clean -purge
+
+# Write the gate netlist
+tee -o [file rootname $output].stat stat -liberty $liberty
+write_verilog -noattr [file rootname $output].v
+write_json $output

@@ -1,0 +1,92 @@
+// Rail selection cases
+
+`timescale 1ns / 1ps
+
+module rail_select_cases;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       fire = 1'b0;
+    logic [4:0] low = 5'b00000;
+    logic [4:0] watch;
+    logic       charge;
+    int         passed = 0;
+    int         failed = 0;
+
+    rail_select dut (.clk(clk), .rst_n(rst_n), .fire(fire), .low(low), .watch(watch), .charge(charge));
+
+    always #500 clk = ~clk;
+
+    task automatic expect_state(string name, logic [4:0] want_watch, logic want_charge);
+        if (watch === want_watch && charge === want_charge) begin
+            passed++;
+            $display("ok %s", name);
+        end else begin
+            failed++;
+            $display("FAIL %s: watch %b charge %b, expected %b %b", name, watch, charge, want_watch, want_charge);
+        end
+    endtask
+
+    // Run one coil cycle: fire high for four clocks, off the clock edges
+    task automatic coil_cycle;
+        #1300 fire = 1'b1;
+        #4000 fire = 1'b0;
+        #2700;
+    endtask
+
+    initial begin
+        // Check the reset state
+        #1700;
+        expect_state("reset state", 5'b00001, 1'b0);
+        rst_n = 1'b1;
+
+        // Serve rails in round-robin order
+        low = 5'b11111;
+        #1300 fire = 1'b1;
+        #4000 fire = 1'b0;
+        #2100;
+        expect_state("unchanged two clocks after the fall", 5'b00001, 1'b0);
+        #1000;
+        expect_state("loaded within three clocks", 5'b00010, 1'b1);
+        #1600;
+        coil_cycle();
+        expect_state("next rail", 5'b00100, 1'b1);
+
+        // Skip rails that are above their taps
+        low = 5'b10001;
+        coil_cycle();
+        expect_state("skip to rail 5", 5'b10000, 1'b1);
+        coil_cycle();
+        expect_state("wrap to rail 1", 5'b00001, 1'b1);
+
+        // Stay put with charge low when no rail needs charge
+        low = 5'b00000;
+        coil_cycle();
+        expect_state("no rail low", 5'b00001, 1'b0);
+
+        // Watch rail 5, then lose the coil
+        low = 5'b10000;
+        coil_cycle();
+        expect_state("rail 5 watched", 5'b10000, 1'b1);
+        low = 5'b11111;
+        #17000;
+        expect_state("watchdog advances with charge low", 5'b00001, 1'b0);
+
+        // The coil returns in antiphase: charge rises only at a normal load
+        #3300 fire = 1'b1;
+        #2000;
+        expect_state("charge still low while fire is high", 5'b00001, 1'b0);
+        #2000 fire = 1'b0;
+        #3500;
+        expect_state("normal load sets charge", 5'b00010, 1'b1);
+
+        // Reset clears charge at once
+        #1200 rst_n = 1'b0;
+        #10;
+        expect_state("asynchronous reset", 5'b00001, 1'b0);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

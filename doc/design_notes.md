@@ -1,0 +1,115 @@
+# Design notes
+
+Each entry is a design failure met while building the macro, with its cause and its fix. A figure
+names the bench and corner that printed it.
+
+## Reference loop without compensation
+
+The first cut of `vt_reference` had a phase margin of 35 to 44 degrees, with unity gain near
+45 MHz (`stability`, all three corners). The high-impedance node of the loop had nothing but
+device capacitance on it. A 0.8 pF MIM capacitor on that node moved the unity-gain point down to
+1.75 MHz, and the margin is now 85 to 86 degrees.
+
+## Tap string top left floating
+
+`tap_string` has TOP and TAP5 as separate ports. In xschem a wire between two pins with different
+labels does not join them, so TOP floated and the string drew no current. A 0.9 kOhm feed resistor
+now joins TOP to TAP5. It drops about 5 mV, and TAP5 stays the sense point.
+
+## Rail switch carried by a native NMOS
+
+The plan had the PMOS carry rails 4 and 5, where body effect leaves the thick-oxide NMOS little
+overdrive. The kit's models disagree with that plan in two ways. The 5 V NMOS collapses at the slow
+corner on the top rails (626 kOhm um at 1.83 V against 10.3 kOhm um at tt), and the PMOS is five
+to nine times worse per um than the NMOS and worse per pC of gate charge. A native
+`nfet_05v0_nvt` now carries all five rails at 6.3 to 7.9 kOhm um on every rail and corner, and a
+small PMOS adds about 10 % at the slow corner. The switch reaches 2.0 to 2.9 Ohm with 11 to 18 pC
+of gate charge a cycle, where the plan expected 45 to 60 pC for 5 Ohm.
+
+## Slope front end fed from the moving bias node
+
+The first predictive front end took its static current from the Bazes bias node. That node moves
+during a decision, and the static current at the resistor node followed it at once while the
+mirrored copy lagged behind the capacitor node. The comparison level moved by 40 mV at the slow
+corner and the delay stretched to 100 ns. The front end is now a push-pull pair whose static
+currents cancel by construction, so only C dV/dt reaches the resistor.
+
+## Slope front end too slow to settle
+
+Two long diode-connected devices across VDDA formed the first capacitor node. They sat in strong
+inversion with about 1.7 uS and a 380 ns time constant, and a 66 mV mux step took more than 2 us to
+settle, longer than the rail handover allows. The push-pull input now runs in weak inversion from a
+separate bias branch, and a step settles to 1 mV in 0.3 to 0.5 us.
+
+## Output inverter leaking at high common mode
+
+A plain inverter after the amplifier saw the amplifier's low level rise with common mode, to
+0.77 V at the fast corner and 1.95 V of input. It leaked 4.7 uA and the supply current moved by
+14.7 % over the sweep. A common-source stage with a current-source load tripped too close to that
+low level and fired 95 ns early. The second stage is now a comparator whose threshold is the bias
+node itself, so its switching point follows the amplifier's balance point.
+
+## Slope comparator offset
+
+With small followers and input pairs the comparator's offset sigma was 7.7 mV. Larger followers,
+pairs and front-end mirrors brought it to 3.2 mV (30 samples at tt, development bench).
+
+## Native pair in triode at 1.95 V and 3.0 V
+
+At ff, 70 C and sf, 0 C, both with VDDA at 3.0 V, the native NMOS pair's source rose to within 20 to
+60 mV of the bias node at 1.95 V of input. The pair went into triode, its gain fell to 0.6, and the
+residual timing reached +68 ns and +153 ns. A larger follower shift (W/L of 1/8) and a 6/6 native
+pair fixed it. Raising the bias node by reweighting the tails was tried first and reverted,
+because it put the NMOS tail into triode at 1.45 V.
+
+## StrongARM offset read with no mismatch
+
+The first offset runs read 12 to 18 mV with mismatch off. Two causes acted together. Trapezoidal
+integration at 20 ns steps rang the latch nodes and faked decisions, and a NAND set-reset latch
+loaded the two comparator outputs differently depending on the state it held, with a strong tail
+behind them. The offset bench now uses gear integration, equal inverter buffers drive a NOR latch,
+and the tail is weak. Which of the two carried the offset was not separated.
+
+## StrongARM kickback on the tap
+
+With 39 kOhm and 3 pF on INN, the tap dipped 5 mV by the decision and 14 mV after it, which gave a
+systematic offset of -4.4 mV (-4.8 mV mean over 30 samples). A weaker tail made it worse (-13 to
+-19 mV). Two 4 fF MIM neutralising capacitors from CLKA to the inputs cancel the kick at the moment
+of decision. With mismatch off the offset is now within 2.5 mV at six corners.
+
+## Level shifter coming up high
+
+With only its keeper, `level_up` came up with OUT high on a 100 ns VDDA ramp, because the keeper's
+own gate capacitance pulled the opposite node low. Two 32 fF MIM capacitors (one node to VDDA, the
+other to VSS) now set the power-up state for ramps from 100 ns to 1 ms.
+
+## Driver net names clashing with ports
+
+The first `switch_driver` drew 125 uA idle. An internal net named `charge` was the port CHARGE,
+because SPICE names are case-insensitive, so an inverter fought its own input. The internal nets
+are now `charge_hv` and `reset_hv`.
+
+## Latch held metastable by the bench
+
+Gear integration with large steps can hold a balanced latch in its metastable state. The offset
+ramp now runs a quarter step off the tap, and the threshold is taken halfway between two clock
+edges, which keeps the reading within 0.5 mV.
+
+## Trim search deck needs both cells
+
+The trim search first failed with "unknown subckt tap_string", because its configuration entry
+listed only `vt_reference`. The entry now lists both cells, and the bench stops with a message
+saying so if one is missing.
+
+## ngspice control-language traps
+
+- `v(a,b)` is not a vector in `meas ... find`, so the first `turnon` deck failed with "no such
+  vector". The difference is now made with `let` first.
+- `shell` lines lose their quotes and backslashes, and `echo` splits words at commas. The loop
+  break of `stability` writes its sed script with `echo` lines for that reason.
+- A parameter such as `vdd` and any node left out of `save` are not reachable inside `.control`.
+  The first `startup` and trim-search decks failed on both.
+- `.param` values are not visible in `.control` (`.csparam` makes them so), and a `meas` result
+  is lost after the next analysis unless it is kept with `set`.
+- A control vector that shares a node's name (`level`) is replaced by the node's data after
+  `tran`, and `current` and `error` fail as vector names.
