@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic test regulate signoff clean
+.PHONY: all netlists logic test regulate antiphase clean
 
 all: netlists logic
 
@@ -32,6 +32,10 @@ build/logic/rail_select.spice: rtl/rail_select.sv scripts/synth.tcl scripts/gate
 # Run the regulation bench at typical
 regulate: all
 	signoff sim signoff/rectifier.toml regulate --corner tt
+
+# Run the coil dropout case, too long for CI
+antiphase: all
+	signoff sim signoff/rectifier.toml antiphase --corner tt
 
 # Build, run the project's tests, then sign off every configuration
 test: all

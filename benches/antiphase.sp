@@ -12,14 +12,9 @@ rmid vmidsrc vmid 0.5
 * at a zero of the EMF
 bemf emf vmid v = 0.04 * sin(2 * pi * 125k * time) * (time < 24u ? 1 : (time < 56u ? 0 : -1))
 rcoil emf coilr 2.28
-lcoil coilr coils 58u
+lcoil coilr coil 58u
 ctune coil vmid 27.95n
-vstart start 0 pwl(0 0 1n 1)
-scoil coils coil start 0 closing
-vpre pre vmid -0.73
-spre pre coil start 0 opening
-.model closing sw vt=0.5 vh=0.1 ron=1m roff=1e12
-.model opening sw vt=0.5 vh=0.1 ron=1e12 roff=10
+ikick coil vmid pwl(0 0 1n 1.855 11n 1.855 12n 0)
 
 * Only rail 5 starts below its tap, so the logic moves to it and keeps it
 .include include/rails.spice
@@ -37,6 +32,8 @@ rtrim0 trim0 0 1k
 xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 trim2 rectifier
 
 .include include/thresholds.spice
+
+.options bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-14
 
 .control
 save v(coil) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5)

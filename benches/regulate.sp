@@ -26,9 +26,10 @@ rtrim0 trim0 0 1k
 
 xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 trim2 rectifier
 
-* Gear integration with device bypass. Trapezoidal steps ring on the logic's nodes and took
-* four times as long for the same waveforms.
-.options method=gear bypass=1 trtol=20 abstol=1e-10 vntol=1e-5 chgtol=1e-14
+* Device bypass and looser absolute tolerances. Second-order gear and first-order gear both
+* lose flip-flop captures in the logic at the steps they take, so the integration stays
+* trapezoidal.
+.options bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-14
 
 .control
 save v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(coil) v(vmid)
@@ -62,6 +63,9 @@ let rail_high_mv = 1000 * vecmax(window_highs)
 let quiescent_uw = 1e6 * (average_a + average_l)
 let vdda_uw = 1e6 * average_a
 let vddl_uw = 1e6 * average_l
+meas tran coil_peak max v(coil) from=88u to=96u
+let coil_peak_mv = 1000 * (coil_peak - 1.5)
+echo "coil_peak_mv = $&coil_peak_mv"
 echo "rail_low_mv = $&rail_low_mv"
 echo "rail_high_mv = $&rail_high_mv"
 echo "rails_in_window = $&in_window"

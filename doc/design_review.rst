@@ -50,7 +50,8 @@ built, and the test or run that covers it. A run named here is a bench of
      - minor
      - ``rail_select`` loads watch and charge on the clock edge after the second synchroniser
        stage sees fire fall, at most three clock periods after the fall.
-     - Logic cases "unchanged two clocks after the fall" and "loaded within three clocks".
+     - Logic cases "unchanged two clocks after the fall", "loaded within three clocks" and "a
+       dip of fire does not load twice" (a fall is taken only when two samples agree).
        ``turnon`` changes watch at the latest load time before each crossing and counts
        crossings where stop is high as fire rises (row ``stop_low_at_fire``).
    * - R5
@@ -64,8 +65,10 @@ built, and the test or run that covers it. A run named here is a bench of
      - Sized for 5 Ohm, switch 5 needs 45 to 60 pC of gate charge a cycle and the efficiency
        falls to about 81 %.
      - minor
-     - ``rail_switch`` is sized against its gate charge (see the datasheet for the figures of
-       this cut). The power budget books 25 uW for drivers and gates.
+     - ``rail_switch`` is one cell for all five rails: a native NMOS (2600/0.9) carries every
+       rail, because the thick-oxide NMOS collapses on the top rails at the slow corner and the
+       PMOS is five to nine times worse per um, and a PMOS (800/0.5) helps at the slow corner.
+       Development runs gave 2.0 to 2.9 Ohm and 11 to 18 pC a cycle over the three corners.
      - ``quiescent_uw`` of ``regulate`` at tt, and the energy of one visit
        (``visit_energy_pj``) printed by ``turnon``. Efficiency on the model is not built yet.
    * - R7

@@ -17,7 +17,7 @@ module rail_select (
     logic       watchdog;
     logic [4:0] next_rail;
 
-    // Synchronise fire; the third stage only marks the edge
+    // Synchronise fire
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fire_sync <= 3'b000;
@@ -26,7 +26,9 @@ module rail_select (
         end
     end
 
-    assign fire_fell = fire_sync[2] & ~fire_sync[1];
+    // Take a fall only when two samples agree. The coil comparator's output can dip for a
+    // few nanoseconds as its switch closes, and a dip caught by one sample must not load.
+    assign fire_fell = fire_sync[2] & ~fire_sync[1] & ~fire_sync[0];
 
     // Count clocks since the last coil cycle
     always_ff @(posedge clk or negedge rst_n) begin

@@ -12,6 +12,12 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
 opt_clean -purge
 
+# Buffer the clock so that every flop sees one sharp edge, not the pin's slow ramp
+read_liberty -lib -ignore_miss_func $liberty
+setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__dfrtp_1/w:CLK =sky130_fd_sc_hd__dfstp_1/w:CLK
+clkbufmap -buf sky130_fd_sc_hd__clkbuf_4 X:A
+opt_clean -purge
+
 # Tie constants to a tie cell
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero

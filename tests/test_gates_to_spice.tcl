@@ -18,3 +18,26 @@ check_error "empty library fails" {gates::convert [file join $cases pair.json] [
 check_error "garbled netlist fails" {gates::convert [file join $cases garbled.json] $library pair} "*garbled.json is not valid JSON"
 check_error "unknown cell fails" {gates::convert [file join $cases unknown_cell.json] $library pair} "*xor3_4*not in*"
 check_error "missing module fails" {gates::convert [file join $cases pair.json] $library other} "*no module other"
+
+# Check that every kit cell of the logic is simulated from its extracted layout
+set netlist [file join $root build logic rail_select.spice]
+if {![file exists $netlist]} {
+    check "gate netlist exists (make logic)" 0
+} else {
+    set channel [open $netlist]
+    set used [lsort -unique [regexp -all -inline {sky130_fd_sc_hd__\w+} [read $channel]]]
+    close $channel
+    set channel [open [file join $root signoff rectifier.toml]]
+    set config [read $channel]
+    close $channel
+    set missing {}
+    foreach cell $used {
+        if {![regexp "name = \"$cell\"\\s*\\nschematic = \"\"\\s*\\nparasitics = \"c\"" $config]} {
+            lappend missing $cell
+        }
+    }
+    check "extracted entry for each of [llength $used] logic cells" {[llength $missing] == 0 && [llength $used] > 0}
+    if {[llength $missing]} {
+        puts "        no extracted entry in signoff/rectifier.toml for: $missing"
+    }
+}

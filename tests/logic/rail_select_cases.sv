@@ -51,6 +51,30 @@ module rail_select_cases;
         #1600;
         coil_cycle();
         expect_state("next rail", 5'b00100, 1'b1);
+        coil_cycle();
+        expect_state("rail 3 to rail 4", 5'b01000, 1'b1);
+        coil_cycle();
+        expect_state("rail 4 to rail 5", 5'b10000, 1'b1);
+        coil_cycle();
+        expect_state("rail 5 to rail 1", 5'b00001, 1'b1);
+        coil_cycle();
+        expect_state("rail 1 to rail 2", 5'b00010, 1'b1);
+        coil_cycle();
+        expect_state("rail 2 to rail 3", 5'b00100, 1'b1);
+
+        // Ignore a dip of fire that one clock edge catches
+        #1300 fire = 1'b1;
+        @(posedge clk);
+        #990 fire = 1'b0;
+        #20 fire = 1'b1;
+        #2000 fire = 1'b0;
+        #3100;
+        expect_state("a dip of fire does not load twice", 5'b01000, 1'b1);
+        coil_cycle();
+        expect_state("rail 4 to rail 5 after the dip", 5'b10000, 1'b1);
+        coil_cycle();
+        coil_cycle();
+        coil_cycle();
 
         // Skip rails that are above their taps
         low = 5'b10001;

@@ -95,6 +95,53 @@ Gear integration with large steps can hold a balanced latch in its metastable st
 ramp now runs a quarter step off the tap, and the threshold is taken halfway between two clock
 edges, which keeps the reading within 0.5 mV.
 
+## Whole-macro run too slow, then wrong
+
+The first regulation run used trapezoidal integration and had not reached 96 us after 25 minutes
+of CPU. A 4 us slice took 342 s. Second-order gear with device bypass brought the slice to 38 s,
+but the rails then missed their windows (4 of 5 in window at tt), and first-order gear missed them
+too (2 of 5). In both runs the logic lost its one-hot watch: it went to no rail at all, or to two
+rails at once. A single `sky130_fd_sc_hd__dfrtp_1` in a bench of its own never captured its D
+input under second-order gear with 20 ns steps, and the logic with its inputs changing 3 ns after
+each clock edge diverged from a trapezoidal run under first-order gear and under gear with a
+relative tolerance of 1e-4 or 3e-4. Only trapezoidal integration (with or without device bypass)
+matched.
+
+The slow trapezoidal run came from the bench, not the macro. The coil was started at its negative
+peak by two ideal switches, one in series with the winding and one precharging the tuning
+capacitor, and those switches cost 23 Newton iterations a step. Without them a 1.5 us slice took
+225 steps and 20 s instead of 2,407 steps and 94 s. The tank is now started by a 20.4 nC pulse
+into the tuning capacitor in the first 12 ns.
+
+With the switches gone, the trapezoidal run was fast but still lost the watch (1 of 5 rails in
+window at tt). The fire synchroniser shifted two stages on one clock edge: the first stage's
+output fell 0.4 ns before the buffered clock even rose, and the storage nodes rang with
+alternating sign from step to step. The kit's plain cell netlists carry no junction areas and no
+wire capacitance, so those nodes have time constants of picoseconds, far below any step the
+macro run can afford, and trapezoidal integration rings on them instead of damping them. The
+kit cells of the logic are now simulated from their extracted layouts (`parasitics = "c"` in the
+configuration), and the synchroniser then shifts one stage an edge. The logic also gets a clock
+buffer (`sky130_fd_sc_hd__clkbuf_4`) at synthesis so that every flop sees one sharp edge rather
+than the pin's 2 ns ramp, and a test checks that each kit cell of the synthesised netlist has
+its extracted entry.
+
+## Rail 4 skipped after a dip of fire
+
+With the logic simulated correctly, rail 4 was still never charged at tt (4 of 5 rails in window,
+rail 4 at -79.8 mV, `regulate` at tt). The watch moved from rail 3 to rail 4 at 21.25 us, about
+3 us after the rail 3 crossing, and on to rail 5 at 23.25 us, so rail 4 was watched only while
+the coil was falling. The coil comparator's output dips for a few nanoseconds when a switch
+closes, because the coil's slope, and with it the predicted crossing, drops as the 47 nF rail is
+connected. One synchroniser sample caught the dip and the logic loaded a new watch as if the coil
+cycle had ended. `rail_select` now takes a fall of fire only when two samples agree, which keeps
+the load within three clock periods of a real fall. The logic case "a dip of fire does not load
+twice" fails on the old logic and passes on the new.
+
+The same dip is the likely cause of short visits at the fast corner. In `turnon` at fast, rails
+2, 4 and 5 took under 1 pJ a visit against 33 pJ for rail 3, and in one traced visit the
+driver's arm latch lost its state about 15 ns after the switch closed, while FIRE dipped to
+3.43 V and STOP stayed low. The cause inside the driver is not found yet.
+
 ## Trim search deck needs both cells
 
 The trim search first failed with "unknown subckt tap_string", because its configuration entry
