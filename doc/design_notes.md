@@ -140,7 +140,10 @@ twice" fails on the old logic and passes on the new.
 The same dip is the likely cause of short visits at the fast corner. In `turnon` at fast, rails
 2, 4 and 5 took under 1 pJ a visit against 33 pJ for rail 3, and in one traced visit the
 driver's arm latch lost its state about 15 ns after the switch closed, while FIRE dipped to
-3.43 V and STOP stayed low. The cause inside the driver is not found yet.
+3.43 V and STOP stayed low. The cause inside the driver is not found yet. `regulate` at fast
+gave 1 of 5 rails in window before the fire filter (rail low -72.0 mV) and 0 of 5 after it (rail
+low -75.5 mV), against 5 of 5 at tt and slow, so the rail window and function rows stay open at
+the fast corner. No fix has been tried on the driver yet.
 
 ## Trim search deck needs both cells
 
