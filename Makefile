@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists logic test regulate antiphase clean
 
-all: netlists logic
+all: netlists logic layout
 
 # Netlist each leaf cell as a subcircuit
 netlists: $(NETLISTS)
@@ -22,12 +22,29 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # Synthesise the logic and write it as kit cells
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-logic: build/logic/rail_select.spice
+logic: build/logic/rail_select.spice build/logic/rail_select_cosim.vvp
 
 build/logic/rail_select.spice: rtl/rail_select.sv scripts/synth.tcl scripts/gates_to_spice.tcl
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c scripts/synth.tcl -- build/logic/rail_select.json
 	tclsh scripts/gates_to_spice.tcl build/logic/rail_select.json $(STDCELLS) rail_select $@
+
+# Compile the logic for d_cosim in the whole-macro benches. The wrapper goes first, because
+# its timescale must reach rail_select.
+build/logic/rail_select_cosim.vvp: benches/rail_select_cosim.sv rtl/rail_select.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# Draw the layouts with the kit's device generators
+.PHONY: layout
+layout: build/layout/slope_comparator.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+	  >build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # Run the regulation bench at typical
 regulate: all

@@ -16,9 +16,12 @@ lcoil coilr coil 58u
 ctune coil vmid 27.95n
 ikick coil vmid pwl(0 0 1n 1.855 11n 1.855 12n 0)
 
-* Only rail 5 starts below its tap, so the logic moves to it and keeps it
+* Rails 1 to 4 start 10 mV above this corner's taps and rail 5 30 mV below, set by the start
+* state, so the logic moves to rail 5 and keeps it
 .include include/rails.spice
-.ic v(rail1)=1.576 v(rail2)=1.642 v(rail3)=1.708 v(rail4)=1.774 v(rail5)=1.800
+.param rail_start1=1.5 rail_start2=1.5 rail_start3=1.5 rail_start4=1.5 rail_start5=1.5
+.ic v(rail1)={rail_start1} v(rail2)={rail_start2} v(rail3)={rail_start3}
+.ic v(rail4)={rail_start4} v(rail5)={rail_start5}
 
 vclk clksrc 0 pulse(0 {vlogic} 0.25u 2n 2n 498n 1u)
 rclk clksrc clk 100
@@ -31,30 +34,52 @@ rtrim0 trim0 0 1k
 
 xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 trim2 rectifier
 
-.include include/thresholds.spice
+* StrongARM output latches as the rails start
+.ic v(xdut.xsa1.q)=0 v(xdut.xsa1.qb)={vdd} v(xdut.xsa2.q)=0 v(xdut.xsa2.qb)={vdd}
+.ic v(xdut.xsa3.q)=0 v(xdut.xsa3.qb)={vdd} v(xdut.xsa4.q)=0 v(xdut.xsa4.qb)={vdd}
+.ic v(xdut.xsa5.q)={vdd} v(xdut.xsa5.qb)=0
 
-.options bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-14
+* Integration controls, as in regulate
+.param max_step = 2n
+.csparam max_step = {max_step}
+.options klu
 
 .control
-save v(coil) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5)
-+ v(xdut.xstage.gp1) v(xdut.xstage.gp2) v(xdut.xstage.gp3) v(xdut.xstage.gp4) v(xdut.xstage.gp5)
-+ v(xdut.xstage.gn1) v(xdut.xstage.gn2) v(xdut.xstage.gn3) v(xdut.xstage.gn4) v(xdut.xstage.gn5)
-+ v(vtp1) v(vtp2) v(vtp3) v(vtp4) v(vtp5) v(vtn1) v(vtn2) v(vtn3) v(vtn4) v(vtn5)
-+ v(xdut.watch1) v(xdut.watch2) v(xdut.watch3) v(xdut.watch4) v(xdut.watch5) v(xdut.charge)
-tran 5n 120u 0 20n
+let start_offsets = 0.01 * unitvec(5)
+let start_offsets[4] = -0.03
+.include include/start.spice
 
-* Largest voltage across a switch while it conducts, which peaks at turn-on
-let worst = vector(5)
+save v(coil) v(vdda) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5)
++ v(xdut.xstage.gn1) v(xdut.xstage.gn2) v(xdut.xstage.gn3) v(xdut.xstage.gn4) v(xdut.xstage.gn5)
++ v(xdut.watch1) v(xdut.watch2) v(xdut.watch3) v(xdut.watch4) v(xdut.watch5) v(xdut.charge)
+tran 1n 120u 0 $&max_step
+
+* COIL minus RAIL at every gate midpoint on the way up
+let half = v(vdda)[0] / 2
+let closings = 0
+let wide = 0
+let worst = 0
 foreach rail 1 2 3 4 5
-  let index = $rail - 1
-  let pdrive = v(vtp$rail) - v(xdut.xstage.gp$rail)
-  let ndrive = v(xdut.xstage.gn$rail) - v(vtn$rail)
-  let conducting = (pdrive gt 0) + (ndrive gt 0) gt 0
-  let across = abs(v(coil) - v(rail$rail)) * conducting
-  meas tran across_$rail max across from=1u to=120u
-  let worst[$&index] = across_$rail
+  let high = v(xdut.xstage.gn$rail) gt half
+  let last = length(high) - 1
+  let rises = (high[1,last] - high[0,last-1]) gt 0
+  let count = mean(rises) * length(rises)
+  let gap = v(coil) - v(rail$rail)
+  let k = 1
+  while k le count
+    meas tran closed_at when v(xdut.xstage.gn$rail)=$&half rise=$&k
+    meas tran closed_gap find gap at=closed_at
+    let gap_mv = 1000 * closed_gap
+    echo rail $rail closed at $&closed_at s with COIL minus RAIL $&gap_mv mV
+    let wide = wide + (abs(gap_mv) gt 40)
+    let larger = abs(gap_mv) gt abs(worst)
+    let worst = larger * gap_mv + (1 - larger) * worst
+    let k = k + 1
+  end
+  let closings = closings + count
 end
-let antiphase_across_mv = 1000 * vecmax(worst)
-echo "antiphase_across_mv = $&antiphase_across_mv"
+echo "antiphase_closings = $&closings"
+echo "antiphase_wide_closings = $&wide"
+echo "antiphase_worst_mv = $&worst"
 .endc
 .end

@@ -3,7 +3,7 @@ Power-up with VDDL, VMID and the coil live
 .include ../spice/reference.spice
 .include ../spice/power_stage.spice
 
-* VDDA ramps last, against the stated order
+* VDDA ramps last, against the recommended order
 vdda vdda 0 pwl(0 0 10u {vdd})
 vddl vddl 0 {vlogic}
 vmidsrc vmidsrc 0 1.5
@@ -18,27 +18,47 @@ rmid vmidsrc vmid 0.5
 xref vdda 0 vmid 0 0 vdda tap1 tap2 tap3 tap4 tap5 reference
 
 * Reset held low with rail 1 watched and charge low, as the logic leaves them
-vw1 w1src 0 {vlogic}
-rw1 w1src watch1 1k
+rw1 vddl watch1 1k
 rcharge charge 0 1k
 rrst rst_n 0 1k
 
 xstage vdda vddl 0 coil rail1 rail2 rail3 rail4 rail5 tap1 tap2 tap3 tap4 tap5
 + watch1 0 0 0 0 charge rst_n fire stop power_stage
 
-.control
-save v(vdda) v(xstage.gp1) v(xstage.gp2) v(xstage.gp3) v(xstage.gp4) v(xstage.gp5)
-+ v(xstage.gn1) v(xstage.gn2) v(xstage.gn3) v(xstage.gn4) v(xstage.gn5)
-tran 5n 20u 0 20n
+* Switch thresholds with body effect. The replica currents do not need VDDA.
+.include include/thresholds.spice
 
-* Count gates past their midpoint once VDDA is past half its final value
+* Integration controls
+.param max_step = 5n
+.csparam max_step = {max_step}
+.options klu
+
+.control
+save v(vdda) i(vdda) v(vmid) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5)
++ v(xstage.gn1) v(xstage.gn2) v(xstage.gn3) v(xstage.gn4) v(xstage.gn5)
++ v(vtn1) v(vtn2) v(vtn3) v(vtn4) v(vtn5)
+tran 1n 20u 0 $&max_step
+
+* Charge each rail lost beyond its 20 uA sink, as a droop on 47 nF
+let powerup_droop_mv = 0
+foreach rail 1 2 3 4 5
+  let droop = 1000 * ((v(rail$rail)[0] - v(rail$rail)) - (v(vmid)[0] - v(vmid)) - 20u * time / 47n)
+  meas tran droop_$rail max droop from=0 to=20u
+  let powerup_droop_mv = (powerup_droop_mv + droop_$rail + abs(powerup_droop_mv - droop_$rail)) / 2
+end
+echo "powerup_droop_mv = $&powerup_droop_mv"
+
+* Largest current into VDDA, zero when VDDA only sources current
+let into_vdda = 1e6 * (i(vdda) + abs(i(vdda))) / 2
+meas tran powerup_vdda_in_ua max into_vdda from=0 to=20u
+echo "powerup_vdda_in_ua = $&powerup_vdda_in_ua"
+
+* Count switch gates past their own threshold
 let powerup_gates_on = 0
 foreach rail 1 2 3 4 5
-  let above = v(xstage.gn$rail) - v(vdda) / 2
-  let below = v(vdda) / 2 - v(xstage.gp$rail)
-  meas tran worst_n_$rail max above from=5u to=20u
-  meas tran worst_p_$rail max below from=5u to=20u
-  let powerup_gates_on = powerup_gates_on + (worst_n_$rail gt 0) + (worst_p_$rail gt 0)
+  let drive = v(xstage.gn$rail) - v(vtn$rail)
+  meas tran worst_$rail max drive from=0 to=20u
+  let powerup_gates_on = powerup_gates_on + (worst_$rail gt 0)
 end
 echo "powerup_gates_on = $&powerup_gates_on"
 .endc

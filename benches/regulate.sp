@@ -10,9 +10,11 @@ rmid vmidsrc vmid 0.5
 
 .include include/coil.spice
 
-* Rails, 47 nF and 20 uA each, starting 30 mV below their nominal taps
+* Rails, 47 nF and 20 uA each, set 30 mV below this corner's taps by the start state
 .include include/rails.spice
-.ic v(rail1)=1.536 v(rail2)=1.602 v(rail3)=1.668 v(rail4)=1.734 v(rail5)=1.800
+.param rail_start1=1.5 rail_start2=1.5 rail_start3=1.5 rail_start4=1.5 rail_start5=1.5
+.ic v(rail1)={rail_start1} v(rail2)={rail_start2} v(rail3)={rail_start3}
+.ic v(rail4)={rail_start4} v(rail5)={rail_start5}
 
 * Clock, reset and trim code 4 from the bench
 vclk clksrc 0 pulse(0 {vlogic} 0.25u 2n 2n 498n 1u)
@@ -26,16 +28,38 @@ rtrim0 trim0 0 1k
 
 xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 trim2 rectifier
 
-* Device bypass and looser absolute tolerances. Second-order gear and first-order gear both
-* lose flip-flop captures in the logic at the steps they take, so the integration stays
-* trapezoidal.
-.options bypass=1 abstol=1e-10 vntol=1e-5 chgtol=1e-14
+* StrongARM output latches holding low, as every rail starts below its tap
+.ic v(xdut.xsa1.q)={vdd} v(xdut.xsa1.qb)=0 v(xdut.xsa2.q)={vdd} v(xdut.xsa2.qb)=0
+.ic v(xdut.xsa3.q)={vdd} v(xdut.xsa3.qb)=0 v(xdut.xsa4.q)={vdd} v(xdut.xsa4.qb)=0
+.ic v(xdut.xsa5.q)={vdd} v(xdut.xsa5.qb)=0
+
+* Integration controls
+.param max_step = 2n
+.csparam max_step = {max_step}
+.options klu
 
 .control
+let start_offsets = -0.03 * unitvec(5)
+.include include/start.spice
+
 save v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) v(coil) v(vmid)
 + v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5)
 + i(vdda) i(vddl) v(vdda) v(vddl)
-tran 5n 96u 0 20n
+tran 1n 96u 0 $&max_step
+
+* Rails against their taps at the start
+foreach rail 1 2 3 4 5
+  let offset = 1000 * (v(rail$rail)[0] - v(xdut.tap$rail)[0])
+  echo start_offset{$rail}_mv = $&offset
+end
+
+* Largest supply current in the first 100 ns
+let supply_a = abs(i(vdda))
+let supply_l = abs(i(vddl))
+meas tran start_a max supply_a from=0 to=100n
+meas tran start_l max supply_l from=0 to=100n
+let start_current_ma = 1000 * (start_a + start_l + abs(start_a - start_l)) / 2
+echo "start_current_ma = $&start_current_ma"
 
 * Rail minus tap over the last five coil cycles
 let window_lows = vector(5)

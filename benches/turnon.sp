@@ -11,14 +11,16 @@ rmid vmidsrc vmid 0.5
 
 .include include/coil.spice
 
-* Rails 30 mV below their nominal taps, with ammeters at the switch side
+* Rails set 30 mV below this corner's taps by the start state, with ammeters at the switch side
 .include include/rails.spice
 vamp1 pin1 rail1 0
 vamp2 pin2 rail2 0
 vamp3 pin3 rail3 0
 vamp4 pin4 rail4 0
 vamp5 pin5 rail5 0
-.ic v(rail1)=1.536 v(rail2)=1.602 v(rail3)=1.668 v(rail4)=1.734 v(rail5)=1.800
+.param rail_start1=1.5 rail_start2=1.5 rail_start3=1.5 rail_start4=1.5 rail_start5=1.5
+.ic v(rail1)={rail_start1} v(rail2)={rail_start2} v(rail3)={rail_start3}
+.ic v(rail4)={rail_start4} v(rail5)={rail_start5}
 
 * Taps from the reference at trim code 4
 xref vdda 0 vmid 0 0 vdda tap1 tap2 tap3 tap4 tap5 reference
@@ -48,16 +50,38 @@ xstage vdda vddl 0 coil pin1 pin2 pin3 pin4 pin5 tap1 tap2 tap3 tap4 tap5
 * Switch thresholds with body effect
 .include include/thresholds.spice
 
+* Integration controls
+.param max_step = 1n
+.csparam max_step = {max_step}
+.options klu
+
 .control
-save v(coil) v(fire) v(stop) v(vdda)
+let start_offsets = -0.03 * unitvec(5)
+.include include/start.spice
+
+save v(coil) v(fire) v(stop) v(vdda) i(vdda) i(vddl) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5)
 + v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) i(vamp1) i(vamp2) i(vamp3) i(vamp4) i(vamp5)
-+ v(xstage.gp1) v(xstage.gp2) v(xstage.gp3) v(xstage.gp4) v(xstage.gp5)
 + v(xstage.gn1) v(xstage.gn2) v(xstage.gn3) v(xstage.gn4) v(xstage.gn5)
-+ v(vtp1) v(vtp2) v(vtp3) v(vtp4) v(vtp5) v(vtn1) v(vtn2) v(vtn3) v(vtn4) v(vtn5)
-tran 2n 38.5u 0 10n
++ v(vtn1) v(vtn2) v(vtn3) v(vtn4) v(vtn5)
+tran 1n 38.5u 0 $&max_step
+
+* Rails against their taps at the start
+foreach rail 1 2 3 4 5
+  let offset = 1000 * (v(rail$rail)[0] - v(tap$rail)[0])
+  echo start_offset{$rail}_mv = $&offset
+end
+
+* Largest supply current in the first 100 ns
+let supply_a = abs(i(vdda))
+let supply_l = abs(i(vddl))
+meas tran start_a max supply_a from=0 to=100n
+meas tran start_l max supply_l from=0 to=100n
+let start_current_ma = 1000 * (start_a + start_l + abs(start_a - start_l)) / 2
+echo "start_current_ma = $&start_current_ma"
 
 let errors = vector(5)
 let energies = vector(5)
+let charges = vector(5)
 let stop_high = 0
 let half = v(vdda)[0] / 2
 foreach rail 1 2 3 4 5
@@ -65,10 +89,8 @@ foreach rail 1 2 3 4 5
   let begin = index * 8u + 1.5u
   let finish = index * 8u + 5.5u
 
-* First switch transistor past its threshold
-  let pdrive = v(vtp$rail) - v(xstage.gp$rail)
-  let ndrive = v(xstage.gn$rail) - v(vtn$rail)
-  let drive = (pdrive + ndrive + abs(pdrive - ndrive)) / 2
+* Switch past its threshold
+  let drive = v(xstage.gn$rail) - v(vtn$rail)
   meas tran on_$rail when drive=0 rise=1 from=$&begin to=$&finish
   let gap = v(coil) - v(rail$rail)
   meas tran error_$rail find gap at=on_$rail
@@ -83,6 +105,10 @@ foreach rail 1 2 3 4 5
   let loss = gap * i(vamp$rail)
   meas tran energy_$rail integ loss from=$&begin to=$&finish
   let energies[$&index] = energy_$rail
+
+* Charge delivered in the visit
+  meas tran delivered_$rail integ i(vamp$rail) from=$&begin to=$&finish
+  let charges[$&index] = delivered_$rail
 end
 
 let largest = vecmax(abs(errors))
@@ -94,8 +120,10 @@ foreach rail 1 2 3 4 5
   end
 end
 let visit_energy_pj = 1e12 * vecmax(energies)
+let visit_charge_nc = 1e9 * vecmin(charges)
 echo "error_mv = $&error_mv"
 echo "stop_high_at_fire = $&stop_high"
 echo "visit_energy_pj = $&visit_energy_pj"
+echo "visit_charge_nc = $&visit_charge_nc"
 .endc
 .end

@@ -11,9 +11,6 @@ L 4 -80 -180 80 -180 {}
 L 4 -80 180 80 180 {}
 L 4 -80 -180 -80 180 {}
 L 4 80 -180 80 180 {}
-B 5 -102.5 -162.5 -97.5 -157.5 {name=VDDA dir=inout}
-L 7 -100 -160 -80 -160 {}
-T {VDDA} -75 -166 0 0 0.15 0.15 {}
 B 5 -102.5 -142.5 -97.5 -137.5 {name=VSS dir=inout}
 L 7 -100 -140 -80 -140 {}
 T {VSS} -75 -146 0 0 0.15 0.15 {}
@@ -32,21 +29,6 @@ T {SEL4} -75 -66 0 0 0.15 0.15 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=SEL5 dir=in}
 L 7 -100 -40 -80 -40 {}
 T {SEL5} -75 -46 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=SELB1 dir=in}
-L 7 -100 -20 -80 -20 {}
-T {SELB1} -75 -26 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=SELB2 dir=in}
-L 7 -100 0 -80 0 {}
-T {SELB2} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=SELB3 dir=in}
-L 7 -100 20 -80 20 {}
-T {SELB3} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=SELB4 dir=in}
-L 7 -100 40 -80 40 {}
-T {SELB4} -75 34 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=SELB5 dir=in}
-L 7 -100 60 -80 60 {}
-T {SELB5} -75 54 0 0 0.15 0.15 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=IN1 dir=in}
 L 7 -100 80 -80 80 {}
 T {IN1} -75 74 0 0 0.15 0.15 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Input followers} -100 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 0 0 0 {name=M1 L=8 W=1 nf=1 mult=4 model=nfet_05v0_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 0 0 0 {name=M1[3:0] L=8 W=1 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -14,7 +14,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=AC}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ACS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {shifts AC down 0.5 to 0.7 V, 4 x 1/8 for 1 mV sigma} -40 70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 260 0 0 0 {name=M2 L=8 W=1 nf=1 mult=4 model=nfet_05v0_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 260 0 0 0 {name=M2[3:0] L=8 W=1 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -39,14 +39,8 @@ T {STOP} -55 64 0 0 0.15 0.15 {}
 B 5 77.5 -72.5 82.5 -67.5 {name=GN dir=out}
 L 7 60 -70 80 -70 {}
 T {GN} 55 -76 0 1 0.15 0.15 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=GP dir=out}
-L 7 60 -50 80 -50 {}
-T {GP} 55 -56 0 1 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=SEL dir=out}
 L 7 60 -30 80 -30 {}
 T {SEL} 55 -36 0 1 0.15 0.15 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=SELB dir=out}
-L 7 60 -10 80 -10 {}
-T {SELB} 55 -16 0 1 0.15 0.15 {}
 T {@symname} 0 -110 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 95 0 0 0.2 0.2 {hcenter=true}

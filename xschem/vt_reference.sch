@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Threshold-referenced current reference} 0 -520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MDIODE L=4 W=2 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MDIODE[7:0] L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -14,7 +14,7 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=pgate}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDDA}
 T {8 units of 0.31 uA, the unit of every leg} 40 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MLOAD L=4 W=2 nf=1 mult=8 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -300 0 0 {name=MLOAD[7:0] L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l130 lab=pgate}
 C {lab_pin.sym} 1220 -70 0 0 {name=l131 lab=drive}
 C {lab_pin.sym} 1220 -100 0 0 {name=l132 lab=VSS}
 T {conducts only while the loop is off} 1240 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MOUT L=4 W=2 nf=1 mult=12 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 -300 0 0 {name=MOUT[11:0] L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 1820 170 0 0 {name=l149 lab=trimb0}
 C {lab_pin.sym} 1780 200 0 0 {name=l150 lab=TRIM0}
 C {lab_pin.sym} 1820 230 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -300 0 0 {name=MTRIM1 L=4 W=2 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -300 0 0 {name=MTRIM1[1:0] L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 2120 170 0 0 {name=l165 lab=trimb1}
 C {lab_pin.sym} 2080 200 0 0 {name=l166 lab=TRIM1}
 C {lab_pin.sym} 2120 230 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 2120 200 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MTRIM2 L=4 W=2 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -300 0 0 {name=MTRIM2[3:0] L=4 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

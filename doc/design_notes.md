@@ -163,3 +163,34 @@ saying so if one is missing.
   is lost after the next analysis unless it is kept with `set`.
 - A control vector that shares a node's name (`level`) is replaced by the node's data after
   `tran`, and `current` and `error` fail as vector names.
+
+## Slope comparator layout, first DRC run
+
+The first GDS from `layout/slope_comparator.tcl` matched its schematic at once but failed DRC
+(`signoff run signoff/slope_comparator.toml --only drc,lvs`) on four rules.
+
+| Rule | Markers | Cause | Fix |
+|---|---|---|---|
+| hvi.1 (KLayout) | 8 | The kit's substrate guard ring has a 0.17 um tap. Where no device came close to the ring, the tap's own thick-oxide strip was 0.54 um wide, under the 0.6 um minimum. | The ring's diffusion is widened to 0.41 um before the kit's ring is drawn over it. |
+| met1.2 (Magic, KLayout) | 164, 70 | A via placed 0.15 um from the end of a turned unit's gate bar came within 0.11 um of the diffusion strip's metal. | The via sits 0.3 um from the end. |
+| met3.6 (Magic, KLayout) | 132, 44 | The metal 3 island of each PMOS via stack was about 0.14 um², under 0.24 um². | Each stack gets a 0.42 by 0.6 um metal 3 pad. |
+| capm.11, capm.2b_a | 5, 1 | The AC trunk ended 0.95 um from the capacitor's bottom plate, which needs 1.34 um from unrelated metal 3. | The AC via to metal 4 is 2.2 um from the plate. |
+
+## Extracted slope comparator fires later
+
+The drawn comparator meets its residual timing row, but extraction moved the figure late by about
+30 ns (`cmsweep`, `signoff run signoff/slope_comparator.toml`, C-only extraction against `signoff
+sim signoff/slope_comparator.toml cmsweep --corner tt --schematic`).
+
+| Corner | Schematic, ns | Extracted, ns |
+|---|---|---|
+| tt | -17.6 | 13.9 |
+| slow | -23.1 | 10.9 |
+| fast | -7.2 | 24.2 |
+
+With the extracted deck run by hand at tt and 1.66 V, the delay went from 9.0 ns to -15.4 ns
+with every capacitor removed. Removing only the capacitors on one net moved it by -16.6 ns for
+OUTA, -10.8 ns for OUTB, -9.9 ns for DCS and less than 3.5 ns for any other net. OUTA carries
+21 fF, mostly to DCS, PS, VSS and BIAS, at the amplifier's slow output. A channel with the
+amplifier's inputs placed apart from its outputs and a 1.0 um trunk pitch moved the figure by
+less than 0.1 ns, so it was not kept. The fast corner keeps 16 ns of the ±40 ns budget.
