@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic test regulate antiphase clean
+.PHONY: all netlists logic test regulate crossings antiphase clean
 
 all: netlists logic layout
 
@@ -37,7 +37,7 @@ build/logic/rail_select_cosim.vvp: benches/rail_select_cosim.sv rtl/rail_select.
 
 # Draw the layouts with the kit's device generators
 .PHONY: layout
-layout: build/layout/slope_comparator.gds
+layout: build/layout/slope_comparator.gds build/layout/switch_driver.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -49,6 +49,10 @@ build/layout/%.gds: layout/%.tcl
 # Run the regulation bench at typical
 regulate: all
 	signoff sim signoff/rectifier.toml regulate --corner tt
+
+# Run each block's shortest bench at the crossing corners, outside CI
+crossings: all
+	tclsh scripts/crossings.tcl 4
 
 # Run the coil dropout case, too long for CI
 antiphase: all

@@ -40,17 +40,18 @@ save v(vdda) i(vdda) v(vmid) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5)
 tran 1n 20u 0 $&max_step
 
 * Charge each rail lost beyond its 20 uA sink, as a droop on 47 nF
-let powerup_droop_mv = 0
+let powerup_droop_uv = 0
 foreach rail 1 2 3 4 5
-  let droop = 1000 * ((v(rail$rail)[0] - v(rail$rail)) - (v(vmid)[0] - v(vmid)) - 20u * time / 47n)
+  let droop = 1e6 * ((v(rail$rail)[0] - v(rail$rail)) - (v(vmid)[0] - v(vmid)) - 20u * time / 47n)
   meas tran droop_$rail max droop from=0 to=20u
-  let powerup_droop_mv = (powerup_droop_mv + droop_$rail + abs(powerup_droop_mv - droop_$rail)) / 2
+  let powerup_droop_uv = (powerup_droop_uv + droop_$rail + abs(powerup_droop_uv - droop_$rail)) / 2
 end
-echo "powerup_droop_mv = $&powerup_droop_mv"
+echo "powerup_droop_uv = $&powerup_droop_uv"
 
 * Largest current into VDDA, zero when VDDA only sources current
 let into_vdda = 1e6 * (i(vdda) + abs(i(vdda))) / 2
-meas tran powerup_vdda_in_ua max into_vdda from=0 to=20u
+meas tran into_vdda_peak max into_vdda from=0 to=20u
+let powerup_vdda_in_ua = into_vdda_peak
 echo "powerup_vdda_in_ua = $&powerup_vdda_in_ua"
 
 * Count switch gates past their own threshold

@@ -18,7 +18,7 @@ rmid vmidsrc vmid 0.5
 
 xref vdda 0 vmid 0 0 vdda tap1 tap2 tap3 tap4 tap5 reference
 
-* Logic outputs on VDDL: rail 5 watched and charge set. RST_N is released at 0.5 us and
+* Logic outputs follow VDDL, with rail 5 watched and charge set. RST_N is released at 0.5 us and
 * asserted again at treset.
 .param te = 5n treset = 1
 rw5 vddl watch5 1k
@@ -79,11 +79,12 @@ foreach cycle 1 2
 end
 echo "vddl_loss_closures = $&vddl_loss_closures"
 
-* Close once, then drop VDDL to 1.0 V with RST_N low from 5 us, and watch two more crossings
+* Close once, drop VDDL to 1.0 V over 5 to 6 us, assert RST_N at 7 us, and watch two more
+* crossings
 alterparam tcut = 5u
 alterparam tdrop = 1u
 alterparam vlow = 1.0
-alterparam treset = 5u
+alterparam treset = 7u
 reset
 tran 1n 21u 0 $&max_step
 let drive = v(xstage.gn5) - v(vtn5)

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
-plan, and who worked concrete cases through it by hand. A second reading of the plan added three
-cases (R7 to R9). Each finding below is entered with its failing case, its severity, the fix as
-built, and the test or run that covers it. A run named here is a bench of
-``signoff/rectifier.toml`` unless it says otherwise.
+plan. They worked concrete cases through it step by step from the kit's model files and ran no
+simulation. A second reading of the plan added three cases (R7 to R9). The first cut was then
+read as built, its decks were rerun at finer time steps, and short single-block simulations
+checked the numbers of a further review, which gave R10 to R16. Each finding below is entered
+with its failing case, its severity, the fix as built, and the test or run that covers it. A
+run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -58,17 +60,19 @@ built, and the test or run that covers it. A run named here is a bench of
      - With VDDA absent every PMOS rail switch sees its gate and well at 0 V and conducts, tying
        the rails to the coil.
      - minor
-     - The power-up order (VDDA and VDDL with RST_N low before VMID and the coil) is a stated
-       operating condition.
-     - Power-up run with VDDA ramped last: not built yet, listed in ``signoff/pending``.
+     - The switches and the rail mux are native NMOS alone (R14), so no PMOS well ties a rail
+       to VDDA. The power-up order (VDDA and VDDL with RST_N low before VMID and the coil) is a
+       recommendation.
+     - ``powerup``: VDDA ramped last with VDDL, VMID and the coil live, read from t = 0 (rows
+       ``powerup_closed``, ``powerup_droop`` and ``powerup_vdda_in``).
    * - R6
      - Sized for 5 Ohm, switch 5 needs 45 to 60 pC of gate charge a cycle and the efficiency
        falls to about 81 %.
      - minor
-     - ``rail_switch`` is one cell for all five rails: a native NMOS (2600/0.9) carries every
+     - ``rail_switch`` is one cell for all five rails: a native NMOS (2800/0.9) carries every
        rail, because the thick-oxide NMOS collapses on the top rails at the slow corner and the
-       PMOS is five to nine times worse per um, and a PMOS (800/0.5) helps at the slow corner.
-       Development runs gave 2.0 to 2.9 Ohm and 11 to 18 pC a cycle over the three corners.
+       PMOS is five to nine times worse per um. A DC deck of the switch alone gave 1.93 to
+       2.96 Ohm and 9.8 to 17.3 pC a cycle over the three corners and five rails.
      - ``quiescent_uw`` of ``regulate`` at tt, and the energy of one visit
        (``visit_energy_pj``) printed by ``turnon``. Efficiency on the model is not built yet.
    * - R7
@@ -89,7 +93,7 @@ built, and the test or run that covers it. A run named here is a bench of
      - Turn-on error taken at the gate midpoint hides the time the large gate still needs to
        reach the switch threshold.
      - minor
-     - ``turnon`` takes COIL minus RAIL when the first switch transistor reaches its threshold,
-       from replicas at 0.1 uA per square with the source at each rail voltage and the body
-       effect of the switch's own well.
+     - ``turnon`` takes COIL minus RAIL when the switch reaches its threshold, from replicas of
+       one switch finger (``nfet_05v0_nvt`` 10/0.9) at 0.1 uA per square with the source at
+       each rail voltage and the body on VSS, as the switch's (R12).
      - ``turnon`` (row ``turnon_error``).

@@ -188,9 +188,87 @@ sim signoff/slope_comparator.toml cmsweep --corner tt --schematic`).
 | slow | -23.1 | 10.9 |
 | fast | -7.2 | 24.2 |
 
-With the extracted deck run by hand at tt and 1.66 V, the delay went from 9.0 ns to -15.4 ns
+With the extracted deck run on its own at tt and 1.66 V, the delay went from 9.0 ns to -15.4 ns
 with every capacitor removed. Removing only the capacitors on one net moved it by -16.6 ns for
 OUTA, -10.8 ns for OUTB, -9.9 ns for DCS and less than 3.5 ns for any other net. OUTA carries
 21 fF, mostly to DCS, PS, VSS and BIAS, at the amplifier's slow output. A channel with the
 amplifier's inputs placed apart from its outputs and a 1.0 um trunk pitch moved the figure by
 less than 0.1 ns, so it was not kept. The fast corner keeps 16 ns of the ±40 ns budget.
+
+## Turn-on replica of the wrong device
+
+`turnon` took each switch's turn-on point from a diode-connected `nfet_g5v0d10v5`, while every
+rail switch is a native `nfet_05v0_nvt`. At rail 5 the old replica put the turn-on gate voltage
+at 2.90 V at tt, 2.99 V at slow and 2.78 V at fast, against 2.20, 2.26 and 2.13 V for the
+switch's own device (DC deck of both replicas in `build/scratch`, schematic models), so the
+turn-on instant was read late. Each replica is now one finger of the switch (10/0.9 native) at
+0.1 uA a square, with its source at the rail voltage and its body on VSS as in the switch. Its
+current comes from ground, so it loads no supply and holds while VDDA is still low.
+
+## Rail PMOS halves draining the rails with VDDA last
+
+A PMOS with its well on VDDA sat beside the native NMOS of every rail switch and every mux input.
+When VDDA comes up after the coil and VMID, those wells are forward-biased from the rails. The
+review of the first cut saw rail 5 fall from 1.830 to 1.370 V at tt, with 70 mA out of it and
+156 mA into VDDA, while the old `powerup` deck looked only after 5 us and passed. The PMOS halves
+of `rail_switch` and of both `analog_mux` instances are removed, with the driver's GP buffer
+chain and SELB output. The native NMOS grew from 2600/0.9 to 2800/0.9 (280 fingers) to win the
+on-resistance back. A DC deck of the switch alone, gate at VDDA and source at each nominal rail
+voltage, gives the figures below (schematic models, `build/scratch`).
+
+| Corner | On-resistance, rails 1 to 5 | Gate charge a cycle |
+|---|---|---|
+| tt | 1.97 to 2.39 Ohm | 12.6 to 14.3 pC |
+| slow | 2.24 to 2.96 Ohm | 9.8 to 11.5 pC |
+| fast | 1.93 to 2.23 Ohm | 15.6 to 17.3 pC |
+
+`powerup` now reads from t = 0 of a 10 us VDDA ramp, with VDDL, VMID and the coil live. No rail
+loses more than its sink beyond a few microvolts, and no switch gate passes its own threshold.
+The current into VDDA is the reference's: with VDDA at 0 V, VMID feeds the tap string and the
+forward-biased well of the reference's PMOS at its top (at fast, an operating point with the
+reference on a supply of its own carried all of it).
+
+| Figure (`powerup`) | tt | slow | fast |
+|---|---|---|---|
+| Droop beyond the sinks, uV | 4.9 | 5.2 | 5.7 |
+| Current into VDDA, uA | 9.6 | 8.1 | 12.2 |
+| Gates past threshold | 0 | 0 | 0 |
+
+## Driver left enabled without VDDL
+
+The RST_N, CHARGE and WATCH shifters of `switch_driver` were latches whose pull-downs are driven
+from VDDL. With VDDL gone, all three inputs sit at 0 V, neither pull-down of a latch conducts,
+and leakage keeps the last state. In `safety` with the first cut's latches (GP chain removed,
+`signoff sim` on a copy of the configuration pointing at that netlist), removing VDDL 50 ns into
+a rail 5 visit left the switch closed for 710, 744 and 676 ns at tt, slow and fast, until the
+visit ended by itself, and the switch closed again at a later crossing at tt and slow.
+
+The RST_N input is now a ratioed stage on VDDA. A long PMOS (0.42/16) with its gate on RST_N
+pulls the reset node up, and two long NMOS in series (0.42/4, gates on RST_N and VDDL) pull it
+down. A low RST_N or a missing VDDL lets the pull-up win, so the driver is held in reset by a
+driven node, whatever the CHARGE and WATCH latches hold. The stage replaces the seven devices
+and two capacitors of the old reset latch, and it draws 0.07, 0.15 and 0.27 uA from VDDA at
+slow, tt and fast while RST_N is high (a driver alone in `build/scratch`, from a transient).
+With RST_N following VDDL, reset is asserted once VDDL falls below 1.20, 1.26 and 1.31 V at
+slow, tt and fast. With VDDL absent the driver comes up in reset, with GN under 11 mV and SEL
+and the shifted CHARGE low, for VDDA ramps of 100 ns to 1 ms at all three corners and FIRE held
+high.
+
+`safety` now asserts RST_N 50 ns after the rail 5 switch passes its threshold and times the
+fall at VDDL/2. It also removes VDDL 50 ns into the visit, and in a third run lowers VDDL to
+1.0 V and then asserts RST_N. The first cut's latches passed that third case in this bench
+(no closure at any corner).
+
+| Figure (`safety`) | tt | slow | fast |
+|---|---|---|---|
+| Reset to switch open, ns | 7.5 | 8.8 | 8.3 |
+| VDDL fall to switch open, ns | 50.6 | 50.6 | 51.4 |
+| Closures after VDDL is removed | 0 | 0 | 0 |
+| Closures at VDDL = 1.0 V with RST_N low | 0 | 0 | 0 |
+
+The figures in both tables come from `signoff sim CONFIG BENCH --corner C` with
+`slope_comparator` extracted from its layout and every other block from its schematic. Both
+decks run at a 5 ns maximum step. At 2.5 ns every time above moved by less than 1 ns, the
+droop by less than 1 uV, the current into VDDA not at all, and no count changed, at all three
+corners. A 10 ns step moved the VDDL case by 3.3 ns at fast. `safety` takes 77 to 85 s of CPU a
+corner and `powerup` 28 s.
