@@ -40,19 +40,33 @@ xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 t
 .ic v(xdut.xsa5.q)={vdd} v(xdut.xsa5.qb)=0
 
 * Integration controls, as in regulate
-.param max_step = 2n
+.param max_step = 8n
 .csparam max_step = {max_step}
-.options klu
+.options klu trtol=1
 
 .control
 let start_offsets = 0.01 * unitvec(5)
 let start_offsets[4] = -0.03
 .include include/start.spice
 
-save v(coil) v(vdda) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5)
+save v(coil) v(vdda) v(rail1) v(rail2) v(rail3) v(rail4) v(rail5) i(vdda) i(vddl)
++ v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5)
 + v(xdut.xstage.gn1) v(xdut.xstage.gn2) v(xdut.xstage.gn3) v(xdut.xstage.gn4) v(xdut.xstage.gn5)
-+ v(xdut.watch1) v(xdut.watch2) v(xdut.watch3) v(xdut.watch4) v(xdut.watch5) v(xdut.charge)
 tran 1n 120u 0 $&max_step
+
+* Rails against their taps at the start
+foreach rail 1 2 3 4 5
+  let offset = 1000 * (v(rail$rail)[0] - v(xdut.tap$rail)[0])
+  echo start_offset{$rail}_mv = $&offset
+end
+
+* Largest supply current in the first 100 ns
+let supply_a = abs(i(vdda))
+let supply_l = abs(i(vddl))
+meas tran start_a max supply_a from=0 to=100n
+meas tran start_l max supply_l from=0 to=100n
+let start_current_ma = 1000 * (start_a + start_l + abs(start_a - start_l)) / 2
+echo "start_current_ma = $&start_current_ma"
 
 * COIL minus RAIL at every gate midpoint on the way up
 let half = v(vdda)[0] / 2

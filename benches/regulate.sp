@@ -33,10 +33,12 @@ xdut vdda vddl 0 vmid coil rail1 rail2 rail3 rail4 rail5 clk rst_n trim0 trim1 t
 .ic v(xdut.xsa3.q)={vdd} v(xdut.xsa3.qb)=0 v(xdut.xsa4.q)={vdd} v(xdut.xsa4.qb)=0
 .ic v(xdut.xsa5.q)={vdd} v(xdut.xsa5.qb)=0
 
-* Integration controls
-.param max_step = 2n
+* Integration controls from the time-step study in the design notes. Keep trtol at 1,
+* because at its default of 7 the trapezoidal steps at the fast corner rang FIRE above VDDA and
+* lost rail visits. ngspice also sets it to 1 wherever an XSPICE device is present.
+.param max_step = 8n
 .csparam max_step = {max_step}
-.options klu
+.options klu trtol=1
 
 .control
 let start_offsets = -0.03 * unitvec(5)

@@ -50,10 +50,12 @@ xstage vdda vddl 0 coil pin1 pin2 pin3 pin4 pin5 tap1 tap2 tap3 tap4 tap5
 * Switch thresholds with body effect
 .include include/thresholds.spice
 
-* Integration controls
-.param max_step = 1n
+* Integration controls from the time-step study in the design notes. Keep trtol at 1,
+* because at its default of 7 the trapezoidal steps at the fast corner rang FIRE above VDDA and
+* lost rail visits.
+.param max_step = 8n
 .csparam max_step = {max_step}
-.options klu
+.options klu trtol=1
 
 .control
 let start_offsets = -0.03 * unitvec(5)

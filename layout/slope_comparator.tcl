@@ -331,14 +331,14 @@ via via2 $riser_x $trunk_y(VDDA)
 lappend trunk_x(VDDA) $riser_x
 
 # Place the input resistor level with the channel, beside the mirror families,
-# as eight stripes of 12.5 um joined in series by metal
+# as ten stripes of 11 um joined in series by metal
 puts "slope_comparator: placing R1 and C1"
-set stripes 8
+set stripes 10
 set stripe_pitch 0.83
-set head_offset 7.25
+set head_offset 6.5
 set resistor_left [expr {max([lindex $ring_x(n) end], [lindex $ring_x(p) end]) + 1.5}]
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r1 w 0.35 l 12.5 nx $stripes snake 0 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 r1 w 0.35 l 11 nx $stripes snake 0 guard 0
 lassign [bbox_of r1] x0 y0 x1 y1
 set resistor_x [snapped [expr {$resistor_left + ($x1 - $x0) / 2.0}]]
 select cell r1

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 4}]
+set only [lrange $argv 1 end]
 set output doc/crossings.md
 set work build/crossings
 
@@ -41,11 +42,19 @@ foreach {name corner} $crossings {
     close $channel
     set benches [expr {$name in {sf fs} ? $skew_benches : $block_benches}]
     foreach bench $benches {
-        lappend runs [list $name $bench $config]
+        if {![llength $only] || $bench in $only} {
+            lappend runs [list $name $bench $config]
+        }
     }
 }
 
-# Run the benches, a few at a time
+if {![llength $runs]} {
+    puts stderr "crossings.tcl: no bench of [join $only {, }] is run at any crossing"
+    exit 1
+}
+
+# Run the benches, a few at a time. Benches named after the job count are run again alone, and
+# the others keep the tables of their last run.
 set pending $runs
 set running 0
 set failures 0

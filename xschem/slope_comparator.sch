@@ -237,11 +237,11 @@ C {lab_pin.sym} 2320 960 0 0 {name=l100 lab=N1}
 C {lab_pin.sym} 2360 990 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 2360 960 0 1 {name=l102 lab=VSS}
 T {pulls Ib from DCX} 2300 1030 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2600 960 0 0 {name=R1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2600 960 0 0 {name=R1 L=110 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 930 0 0 {name=l103 lab=DC}
 C {lab_pin.sym} 2600 990 0 0 {name=l104 lab=DCX}
 C {lab_pin.sym} 2580 960 0 0 {name=l105 lab=VSS}
-T {R, 100 kOhm, tau = R C} 2560 1030 0 0 0.15 0.15 {}
+T {R, 110 kOhm, tau = R C, centres the drawn cell} 2560 1030 0 0 0.15 0.15 {}
 T {DC input current cancellation} -100 1160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1280 0 0 {name=M26 L=8 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

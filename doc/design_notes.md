@@ -272,3 +272,25 @@ decks run at a 5 ns maximum step. At 2.5 ns every time above moved by less than 
 droop by less than 1 uV, the current into VDDA not at all, and no count changed, at all three
 corners. A 10 ns step moved the VDDL case by 3.3 ns at fast. `safety` takes 77 to 85 s of CPU a
 corner and `powerup` 28 s.
+
+## Switch driver layout
+
+`layout/switch_driver.tcl` draws the driver as the comparator is drawn, in two rows of guarded
+groups with a channel of metal 3 trunks between them. Its first GDS gave no DRC error in either
+deck and matched the schematic (63 devices and 10 ports, `signoff run
+signoff/switch_driver.toml --only drc,lvs`), so no layout fault cost time. Extraction adds
+507 fF of wiring capacitance. The table compares the driver's own row on both views (`signoff
+sim signoff/switch_driver.toml drvdelay --corner CORNER`, with `--schematic` for the first
+column of each pair). The switch threshold at the top rail is 2.20, 2.26 and 2.13 V at tt, slow
+and fast.
+
+| Corner | Closing, schematic, ns | Closing, extracted, ns | Opening, schematic, ns | Opening, extracted, ns |
+|---|---|---|---|---|
+| tt | 1.72 | 2.25 | 2.45 | 3.76 |
+| slow | 2.20 | 2.86 | 2.24 | 3.78 |
+| fast | 1.44 | 1.92 | 2.74 | 3.92 |
+
+A 0.05 ns maximum step moved the extracted figures at tt by less than 0.005 ns. With the drawn
+driver in all five places, `turnon` at tt (`signoff sim` on a copy of `signoff/rectifier.toml`)
+gives a worst turn-on error of 8.06 mV against 6.74 mV with the driver's schematic, and its CPU
+time grows from 4.5 to 6.5 minutes.
