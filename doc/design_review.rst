@@ -79,9 +79,14 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
      - The drawn blocks have no configuration of kind analog, so DRC, LVS and extraction are
        never enforced, and a turn-on error read from the schematic passes a wrong layout.
      - serious
-     - The turn-on row is held open until the coil comparator and switch driver are drawn and
-       have configurations of kind analog whose extracted netlists ``turnon`` simulates.
-     - ``signoff/pending`` rows for both layouts and for ``turnon_error``.
+     - ``slope_comparator`` and ``switch_driver`` are drawn by ``layout/slope_comparator.tcl``
+       and ``layout/switch_driver.tcl``, each with a configuration of kind analog (DRC, LVS,
+       C-only extraction and one row of its own), and ``signoff/rectifier.toml`` gives both
+       their ``layout`` key, so that every bench of the macro simulates the extracted cells.
+     - ``signoff run signoff/slope_comparator.toml`` (row ``residual_timing``, also at both
+       passives crossings) and ``signoff run signoff/switch_driver.toml`` (row ``gate_delay``),
+       with the planted layout fault ``swapped_follower_gates`` caught by LVS. ``turnon`` reads
+       the turn-on error from the extracted core (row ``turnon_error``).
    * - R8
      - A start-up leg too weak at the slow corner passes a fast VDDA ramp, because the ramp's
        displacement current through the mirror gate starts the loop by itself.

@@ -21,7 +21,7 @@ Reference Voltages", "Clocked Comparators" and "Continuous Comparator".
                  | WATCH1..5, CHARGE              |  analog_mux (rails) --> rail comparator --STOP--+
                  v                                |    | SEL          (slope_comparator)          |
  COIL --+--> coil comparator --FIRE---------------+----|------------> switch_driver x5 <-----------+
-        |    (slope_comparator)                                          | GN, GP
+        |    (slope_comparator)                                          | GN
         +--------------------------------------------------------> rail_switch x5 --> RAIL1..5
 ```
 
@@ -39,66 +39,99 @@ Reference Voltages", "Clocked Comparators" and "Continuous Comparator".
 | RST_N | input | VDDL | asynchronous reset, active low |
 | TRIM0 to TRIM2 | input | VDDA, static | reference trim, code 4 nominal |
 
-Apply VDDA and VDDL with RST_N low before VMID and the coil. While RST_N is low or VDDL is absent,
-every switch is open. A live coil on an unpowered macro is outside the operating conditions,
-because with VDDA absent the PMOS half of each switch sees its gate and well at 0 V and conducts.
+Apply VDDA and VDDL with RST_N low before VMID and the coil where you can. While RST_N is low,
+or VDDL is absent or below about 1.2 V, every switch is open. The switches and the rail mux are
+native NMOS with no PMOS half, so with the coil live and VDDA applied last no rail loses more
+than its sink takes, and the order above is a recommendation rather than a condition of safety.
 
 ## Results
 
-Every figure below was printed by a bench of `signoff/rectifier.toml`, run with `signoff sim
-signoff/rectifier.toml BENCH --corner CORNER` on the schematic view (leaf cells netlisted from
-xschem with estimated wire loads, the logic as synthesised sky130_fd_sc_hd cells simulated from
-their extracted layouts). No block is drawn yet, so no figure comes from an extracted layout, and
-the real-number model is not built yet. The corners are tt (3.3 V, 1.8 V, 27 C), slow (ss,
-3.0 V, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low). CPU
-is the time of one run at tt on one thread.
+Every figure below was printed by one run of `signoff run signoff/rectifier.toml` (the table
+that it leaves in `build/signoff/rectifier/spec/`), except the rows marked with a configuration
+of their own and the offset sigma at slow and fast, which came from `signoff sim
+signoff/rectifier.toml offset --corner slow --samples 30` (and `--corner fast`), because a
+sign-off run samples mismatch at tt alone. The corners are tt (3.3 V, 1.8 V, 27 C), slow (ss,
+3.0 V, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low).
 
-| Row | Limit | tt | slow | fast | Bench | CPU |
-|---|---|---|---|---|---|---|
-| Rails in window (function) | 5 | 5 | 5 | 0 | regulate | 12.7 min |
-| Lowest rail minus tap, mV | -60 to 100 | -38.6 | -34.5 | -75.5 | regulate | |
-| Highest rail minus tap, mV | -60 to 100 | 41.5 | 28.3 | 6.6 | regulate | |
-| Quiescent power, uW | 280 at tt | 166.9 | 98.8 | 247.8 | regulate | |
-| Turn-on error, mV | ±40 | -6.4 | -11.8 | 3.2 | turnon | 39 s |
-| Stop high when fire rises | 0 | 0 | 0 | 0 | turnon | |
-| Offset sigma, mV (30 samples) | 6 | 3.32 | 3.09 | 3.16 | offset | 112 s |
-| Reference step error, % | ±15 | -0.75 | 0.36 | -2.21 | refstep | 4 s |
-| Reference start-up, us | 50 | 2.79 | 3.50 | 2.18 | startup | 10 s |
-| Comparator bias start-up, us | 50 | 0.95 | 0.96 | 0.94 | startup | |
-| Reference phase margin, degrees | 45 | 85.5 | 85.6 | 85.7 | stability | 2 s |
-| Comparator current over 1.45 to 1.95 V, % | ±20 | -6.1 | -4.6 | -7.3 | cmsweep | 4 s |
-| Comparator residual timing, ns | ±40 | -17.6 | -23.1 | -7.2 | cmsweep | |
-| Reset opens a conducting switch, ns | 100 | 7.3 | 8.5 | 6.7 | safety | 9 s |
-| Gates on during VDDA ramp | 0 | 0 | 0 | 0 | powerup | 11 s |
+The view column says what was simulated. "Core extracted" means that the coil and rail
+comparators (`slope_comparator`) and the switch drivers (`switch_driver`) come from their
+extracted layouts, with C-only extraction, and every other block from its xschem netlist with
+junction areas and estimated wire loads. "Extracted" means that every cell of the bench is
+drawn, and "schematic" that none is. In the whole-macro benches the logic runs in Icarus through
+d_cosim and drives the macro through kit buffer cells. The margin is the distance from the worst
+corner to the nearer limit.
 
-At the fast corner the rails are not charged: the switches open within a few nanoseconds of
-closing (see the design notes), and this row is open in `signoff/pending`. The regulation run
-takes 12.7 minutes of CPU at tt, over the 10 minutes planned for it. The trim code chosen by the
-trim search is 4 at all three corners. The energy dumped in one
-visit, printed by `turnon` for the record, is 37 pJ at tt. Rows that are not met, and the rows
-of the model, the logic bench and the flow that are not built yet, are listed with their reasons
-in `signoff/pending`, which `make test` prints at the end.
+| Row | Limit | tt | slow | fast | Margin | Bench | View |
+|---|---|---|---|---|---|---|---|
+| Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | core extracted |
+| Lowest rail minus tap, mV | -60 to 100 | -46.7 | -43.2 | -44.6 | 13.3 | regulate | core extracted |
+| Highest rail minus tap, mV | -60 to 100 | 62.3 | 63.6 | 63.2 | 36.4 | regulate | core extracted |
+| Quiescent power, uW | 280 at tt | 170.3 | | | 109.7 | regulate | core extracted |
+| Start current, first 100 ns, mA | 5 | 0.45 | 0.32 | 0.57 | 4.43 | regulate | core extracted |
+| Turn-on error, mV | ±40 | 3.8 | -1.6 | 10.4 | 29.6 | turnon | core extracted |
+| Turn-on error under mismatch, mV (30 samples) | ±40 | -7.6 to 6.3 | | | 32.4 | turnmatch | core extracted |
+| Smallest charge of a visit, nC | 1 or more | 2.15 | 2.34 | 2.13 | 1.13 | turnon | core extracted |
+| Stop high when fire rises | 0 | 0 | 0 | 0 | 0 | turnon | core extracted |
+| Offset sigma, mV (30 samples) | 6 | 3.32 | 3.09 | 3.16 | 2.68 | offset | schematic |
+| Reference step error, % | ±15 | -0.75 | 0.36 | -2.21 | 12.79 | refstep | schematic |
+| Reference start-up, us | 50 | 2.79 | 3.50 | 2.17 | 46.5 | startup | schematic |
+| Comparator bias start-up, us | 50 | 5.13 | 6.34 | 3.79 | 43.7 | startup | extracted |
+| Reference phase margin, degrees | 45 | 85.5 | 85.6 | 85.7 | 40.5 | stability | schematic |
+| Comparator current over 1.45 to 1.95 V, % | ±20 | -6.2 | -4.5 | -7.4 | 12.6 | cmsweep | extracted |
+| Comparator residual timing, ns | ±40 | 6.8 | -7.8 | 18.7 | 21.3 | cmsweep | extracted |
+| Rail trip under mismatch, mV (30 samples) | ±40 | 4.3 to 14.4 | | | 25.6 | railtrip | extracted |
+| Reset opens a conducting switch, ns | 100 | 26.4 | 31.4 | 22.9 | 68.6 | safety | core extracted |
+| Loss of VDDL opens a conducting switch, ns | 100 | 79.2 | 83.6 | 75.1 | 16.4 | safety | core extracted |
+| Closures with VDDL at 0 V or at 1.0 V with RST_N low | 0 | 0 | 0 | 0 | 0 | safety | core extracted |
+| Gates on during a VDDA ramp applied last | 0 | 0 | 0 | 0 | 0 | powerup | core extracted |
+| Rail droop beyond the sinks, VDDA last, uV | 1000 | 4.9 | 5.3 | 5.7 | 994 | powerup | core extracted |
+| Current into VDDA, VDDA last, uA | 50 | 9.6 | 8.1 | 12.2 | 37.8 | powerup | core extracted |
+
+The drawn cells have configurations of their own, each of kind analog, with zero DRC errors in
+the kit's KLayout deck and in Magic's full rules and an LVS match (`signoff run
+signoff/slope_comparator.toml` and `signoff run signoff/switch_driver.toml`, both SIGNOFF PASS).
+The comparator's residual timing is also judged there at the two crossings of passives against
+transistors, where it reads +36.8 ns (ss, resistors and capacitors low) and -33.3 ns (ff, high).
+The driver's delay from FIRE to its switch's threshold, into the switch's own gate, is 2.25,
+2.86 and 1.92 ns at tt, slow and fast against the 10 ns of the turn-on budget.
+
+| Cell | Size | Picture |
+|---|---|---|
+| `slope_comparator` | 139.6 x 41.4 um | `doc/slope_comparator_layout.png` |
+| `switch_driver` | 114.6 x 46.9 um | `doc/switch_driver_layout.png` |
+
+Each block's shortest bench was also run once at the crossings that the operating ranges allow
+(`make crossings`, outside CI), and `doc/crossings.md` holds the tables of that run. The rows of
+the real-number model, the logic bench and the flow are not built yet, and are listed with
+their reasons in `signoff/pending`, which `make test` prints at the end.
 
 ## Using it
 
 The project needs the sign-off command `signoff`, which judges every figure against the
 specification's limits in `signoff/rectifier.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. It also needs xschem, ngspice, Yosys (with read_slang), Icarus Verilog, Tcl
-with tcllib, and the SKY130 PDK under `PDK_ROOT`.
+`signoff/pending`. It also needs xschem, Magic, ngspice (with d_cosim), Yosys (with read_slang),
+Icarus Verilog, KLayout's Python module for the layout pictures, Tcl with tcllib, and the
+SKY130 PDK under `PDK_ROOT`.
 
 Run the regulation bench of the whole macro at the typical corner, which prints each rail's
 lowest and highest value against its tap over the last five of 12 coil cycles:
 
     make regulate
 
-Build everything from source, run the project's tests, and run `signoff run` on each
-configuration (this is what `.ci/run` calls):
+Build everything from source (netlists, logic and layouts), run the project's tests, and run
+`signoff run` on each configuration (this is what `.ci/run` calls):
 
     make test
 
 `signoff sim signoff/rectifier.toml BENCH --corner tt` runs one bench while you design. `make
-antiphase` runs the coil dropout case of the design review, which is too long for CI.
+antiphase` runs the coil dropout case of the design review, and `make crossings` runs each
+block's shortest bench at the crossing corners and rewrites `doc/crossings.md`. Both are too
+long for CI.
+
+A whole `make test` takes about CI_WALL minutes on 8 cores and CI_CPU minutes of CPU in all, so
+a 2-core machine needs about CI_TWO minutes. The regulation run is the longest single run, at
+about 10 minutes of CPU a corner on one thread.
 
 ## Layout of the project
 
@@ -106,13 +139,15 @@ antiphase` runs the coil dropout case of the design review, which is too long fo
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each |
 | `spice/` | hand-written levels above the leaf cells: `reference`, `power_stage`, `rectifier` |
+| `layout/` | Magic scripts that draw `slope_comparator` and `switch_driver` from the kit's devices |
 | `rtl/` | `rail_select`, the rail choice and its watchdog |
-| `benches/` | ngspice decks and the trim-search command bench |
-| `scripts/` | synthesis, the gate-netlist converter and the step-error figure |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `tests/` | tests of the project's own scripts and of the logic |
-| `doc/` | the design review table and the design notes |
+| `benches/` | ngspice decks, the trim-search command bench and the logic's d_cosim wrapper |
+| `scripts/` | synthesis, the gate-netlist converter, the step-error figure, the crossing run and the layout pictures |
+| `signoff/` | the configurations, the locked limits and the open items |
+| `tests/` | tests of the project's own scripts and of the logic, and the planted faults |
+| `doc/` | the design review table, the design notes, the crossing tables and the layout pictures |
 
-The logic is synthesised from `rtl/rail_select.sv` to sky130_fd_sc_hd cells at build time and
-written as SPICE by `scripts/gates_to_spice.tcl`, so that the whole-macro benches simulate it as
-transistors.
+The logic acts in the whole-macro benches through ngspice's d_cosim, which runs
+`rtl/rail_select.sv` in Icarus, because the kit's transistor flip-flops need a far finer time
+step than the analog macro. It is also synthesised to sky130_fd_sc_hd cells at build time and
+written as SPICE by `scripts/gates_to_spice.tcl`.

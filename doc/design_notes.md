@@ -294,3 +294,25 @@ A 0.05 ns maximum step moved the extracted figures at tt by less than 0.005 ns. 
 driver in all five places, `turnon` at tt (`signoff sim` on a copy of `signoff/rectifier.toml`)
 gives a worst turn-on error of 8.06 mV against 6.74 mV with the driver's schematic, and its CPU
 time grows from 4.5 to 6.5 minutes.
+## Supply current ringing read as a late start
+
+The first `startup` deck with a 1 ms ramp and forced bias states read 10.0 us for the comparator
+held with its bias node at VDDA at the slow corner, exactly when the fast ramp of another instance
+ended. The node voltages had settled after 1.8 us. Trapezoidal integration left the supply current
+alternating between 10.05 and 10.70 uA from step to step, and the breakpoint at 10 us restarted
+the integration and ended the ringing, so the 2 % band was left only then. The deck now
+integrates with gear, and the held comparator settles in 0.33 to 2.7 us (`signoff sim
+signoff/rectifier.toml startup --corner slow`). Halving the maximum step from 40 to 20 ns left
+`bias_settle_us` at 6.3487 us and `ref_settle_us` at 3.50726 us at slow.
+
+## Drawn comparator late at the passives-low crossing
+
+With its layout extracted, the slope comparator fired about 30 ns later than its schematic, and
+the crossing of slow transistors with low resistors and capacitors (ss, 3.0 V, 0 C) then missed
+the residual timing row at +41.9 ns (`make crossings`, `cmsweep`), while the opposite crossing
+(ff, 3.6 V, 70 C, passives high) read -23.8 ns. The prediction time k·R·C follows the passives,
+and the amplifier's own delay follows the transistors, so these two crossings bound the spread.
+R1 went from 100 to 120 kOhm, which gave +32.7 and -41.3 ns, and then to 110 kOhm, which centres
+the two at +36.8 and -33.3 ns (`signoff run signoff/slope_comparator.toml`, extracted). Both
+crossings are now corners of `signoff/slope_comparator.toml`, so the row holds there on every
+run. At the signed-off corners the residual is +6.8, -7.8 and +18.7 ns at tt, slow and fast.
