@@ -102,3 +102,77 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
        one switch finger (``nfet_05v0_nvt`` 10/0.9) at 0.1 uA per square with the source at
        each rail voltage and the body on VSS, as the switch's (R12).
      - ``turnon`` (row ``turnon_error``).
+   * - R10
+     - No whole-macro figure was shown converged in time step. At fast, ``turnon`` at a 10 ns
+       step lost the rail 2 visit (FIRE above VDDA, the arm latch fell, 0.05 nC delivered) and
+       ``regulate`` gave 0, 5 and 3 rails of 5 in window on three settings, with the
+       transistor flip-flops of the logic changing state off the clock edge.
+     - serious
+     - The whole-macro decks run trapezoidal integration with trtol = 1, an 8 ns maximum step,
+       KLU and default tolerances, chosen by a study of step, trtol, reltol, bypass, the
+       loosened tolerances and the method. The logic runs in Icarus through d_cosim and drives
+       the macro through kit buffer cells, and its flip-flops are left to the flow's timing.
+     - The study in the design notes: ``regulate`` moved by under 0.1 mV from 16 to 1 ns at
+       every corner, and ``turnon`` at trtol = 1 by under 0.3 mV from 16 to 2 ns. Rows
+       ``visit_charge`` (at least 1 nC a visit) and ``function`` at every corner.
+   * - R11
+     - ``regulate`` at fast started from a gmin-stepped solution drawing 0.41 A from VDDA, and
+       every deck started the rails 30 mV below the taps of tt rather than the corner's own.
+     - serious
+     - ``benches/include/start.spice`` takes the corner's taps from an operating point of the
+       reference alone and sets each rail 30 mV below its own tap. Reset is held at the start
+       and the StrongARM latches get their state.
+     - ``regulate`` and ``turnon`` print each start offset and the largest supply current of
+       the first 100 ns (rows ``regulate_start_current`` and ``turnon_start_current``).
+   * - R12
+     - The NMOS turn-on point in ``turnon`` came from an ``nfet_g5v0d10v5`` replica while the
+       switch is an ``nfet_05v0_nvt``, several hundred millivolts apart in threshold, so the
+       turn-on was read late and the error biased.
+     - serious
+     - ``benches/include/thresholds.spice`` holds one replica a rail of one switch finger
+       (``nfet_05v0_nvt`` 10/0.9), source at the rail, body on VSS, fed from ground.
+     - ``turnon`` at every corner (row ``turnon_error``) and ``turnmatch`` under mismatch.
+   * - R13
+     - With VDDL removed, each driver's shifted RST_N, CHARGE and WATCH latches held their
+       enabled state by leakage, and the switch still closed at crossings 190 us later.
+     - serious
+     - The RST_N shifter of ``switch_driver`` is a ratioed stage on VDDA: a weak PMOS pull-up
+       against two NMOS in series, gated by RST_N and by VDDL itself. With RST_N low or VDDL
+       below about 1.2 to 1.3 V the pull-up wins and holds the driver in reset from a driven
+       node.
+     - ``safety``: VDDL removed 50 ns into a conduction (rows ``vddl_loss_open`` and
+       ``vddl_loss_closed``), and VDDL at 1.0 V with RST_N low (row ``reset_low_vddl``).
+   * - R14
+     - With VDDA ramped last and the coil live, the switch and rail-mux PMOS (wells on VDDA)
+       pulled rail 5 from 1.830 to 1.370 V and drove 156 mA into VDDA. ``powerup`` looked only
+       after 5 us.
+     - serious
+     - The PMOS halves of ``rail_switch`` and ``analog_mux`` are removed, with the driver's GP
+       and SELB outputs. The native NMOS grew from 2600 to 2800 um to win back its
+       on-resistance.
+     - ``powerup`` from t = 0 at every corner: droop beyond the sinks, current into VDDA and
+       gates past their threshold (rows ``powerup_droop``, ``powerup_vdda_in`` and
+       ``powerup_closed``).
+   * - R15
+     - Both slope comparators were started only on a 10 us VDDA ramp, whose displacement
+       current can start a self-biased loop with too weak a start-up path.
+     - serious
+     - None needed in the circuit. ``startup`` also starts both comparators on a 1 ms ramp and
+       from their bias node held at VDDA or at VSS on a steady supply, and reports the slowest.
+     - ``startup`` at every corner (row ``bias_startup``).
+   * - R16
+     - ``safety`` took RST_N's fall at VDDA/2 though RST_N swings to VDDL, and asserted reset
+       500 ns into the conduction where R2 describes 50 ns. R7 said ``turnon_error`` was pending
+       though it was met on the schematic.
+     - minor
+     - ``safety`` times RST_N at VDDL/2 and asserts it 50 ns after the switch passes its
+       threshold. R7 now names the drawn cells' configurations.
+     - ``safety`` at every corner (row ``reset_open``).
+   * - R17
+     - With the coil peak at 0.30 V, rail 5 is never crossed, the watchdog rotates watch to
+       rail 1 with charge low, and the next load picks from rails 2 to 5 because the round
+       robin is built from watch, so rail 1 starves. A watch of 00000 survives the rotation.
+     - moderate
+     - Not built yet: the round robin from the last rail served, and watch back to one-hot
+       within one coil cycle.
+     - Listed in ``signoff/pending`` until the logic bench around the model has cases for both.

@@ -77,7 +77,7 @@ set rows(p) {
         mcl2  pmos 0.5  1   1 {cb ca VDDA}
     }
     control_p VDDA {
-        mw3p  pmos 3    0.5 1 {VDDA wa SEL}
+        mw3p  pmos 0.42 8   1 {VDDA wa SEL}
         mc3p  pmos 1    0.5 1 {VDDA ca charge_hv}
         mri1  pmos 0.42 16  1 {VDDA RST_N rinb}
         mr3p  pmos 1    0.5 1 {VDDA rinb reset_hv}

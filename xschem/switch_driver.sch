@@ -74,7 +74,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CW2 model=cap_mim_m3_1 W=4 L=4
 C {lab_pin.sym} 0 190 0 0 {name=l31 lab=wb}
 C {lab_pin.sym} 0 250 0 0 {name=l32 lab=VSS}
 T {holds b at VSS as VDDA rises} 40 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 220 0 0 {name=MW3P L=0.5 W=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 220 0 0 {name=MW3P L=8 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 280 250 0 0 {name=l33 lab=SEL}
 C {lab_pin.sym} 240 220 0 0 {name=l34 lab=wa}
 C {lab_pin.sym} 280 190 0 0 {name=l35 lab=VDDA}
 C {lab_pin.sym} 280 220 0 0 {name=l36 lab=VDDA}
-T {drives the gates of both muxes} 300 10 0 0 0.15 0.15 {}
+T {drives both muxes, slow rise so the old rail opens first} 300 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 220 0 0 {name=MW3N L=0.5 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

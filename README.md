@@ -92,13 +92,13 @@ the kit's KLayout deck and in Magic's full rules and an LVS match (`signoff run
 signoff/slope_comparator.toml` and `signoff run signoff/switch_driver.toml`, both SIGNOFF PASS).
 The comparator's residual timing is also judged there at the two crossings of passives against
 transistors, where it reads +36.8 ns (ss, resistors and capacitors low) and -33.3 ns (ff, high).
-The driver's delay from FIRE to its switch's threshold, into the switch's own gate, is 2.25,
-2.86 and 1.92 ns at tt, slow and fast against the 10 ns of the turn-on budget.
+The driver's delay from FIRE to its switch's threshold, into the switch's own gate, is 2.29,
+2.90 and 1.95 ns at tt, slow and fast against the 10 ns of the turn-on budget.
 
 | Cell | Size | Picture |
 |---|---|---|
 | `slope_comparator` | 139.6 x 41.4 um | `doc/slope_comparator_layout.png` |
-| `switch_driver` | 114.6 x 46.9 um | `doc/switch_driver_layout.png` |
+| `switch_driver` | 122.1 x 46.9 um | `doc/switch_driver_layout.png` |
 
 Each block's shortest bench was also run once at the crossings that the operating ranges allow
 (`make crossings`, outside CI), and `doc/crossings.md` holds the tables of that run. The rows of

@@ -316,3 +316,239 @@ R1 went from 100 to 120 kOhm, which gave +32.7 and -41.3 ns, and then to 110 kOh
 the two at +36.8 and -33.3 ns (`signoff run signoff/slope_comparator.toml`, extracted). Both
 crossings are now corners of `signoff/slope_comparator.toml`, so the row holds there on every
 run. At the signed-off corners the residual is +6.8, -7.8 and +18.7 ns at tt, slow and fast.
+
+## Rail visits lost to the time step
+
+The first cut lost rail visits at the fast corner, in `turnon` at a 10 ns maximum step and in
+`regulate` at 20 ns. In the first cut's `turnon` at fast, FIRE rose to 3.81 V, above the 3.6 V
+VDDA, just after switch 2 closed. The driver's arm latch fell, and rails 2, 4 and 5 took 0.047,
+0.081 and 0.019 nC in their visits. The circuit was not at fault. The same run folder with
+`.options trtol=1` added and nothing else changed kept FIRE at 3.67 V, and the same rails took
+1.78, 1.89 and 1.93 nC (`ngspice -b run.sp` in a copy of the folder that `signoff sim
+signoff/rectifier.toml turnon --corner fast` wrote for the first cut, 48 and 57 s of CPU). At
+ngspice's default truncation-error tolerance (trtol = 7) the step grows until trapezoidal
+integration rings on nodes whose time constants lie far below it, and that ringing flipped the
+latch. The short visits at fast that the note on the dip of fire put down to that dip came from
+the same cause.
+
+The whole-macro decks (`regulate`, `turnon`, `antiphase`) now run trapezoidal integration with
+trtol = 1, an 8 ns maximum step, KLU and the default tolerances. Note that ngspice sets trtol to 1
+by itself wherever an XSPICE device is present ("Reducing trtol to 1 for xspice 'A' devices" in
+run.log), so `regulate` and `antiphase`, whose logic runs through d_cosim, get it in any case.
+`turnon` has no such device and sets it in its options.
+
+## Time-step study of the whole-macro benches
+
+Each row below was run with `signoff sim signoff/rectifier.toml BENCH --corner CORNER --at
+max_step=STEP`, with the coil comparator extracted from its layout and, apart from the tt and
+slow `turnon` rows, every other block from its schematic. A setting counts as converged when
+halving its step moves the turn-on error by less than 2 mV, the lowest and highest rail by less
+than 3 mV and the quiescent power by less than 2 %, and leaves the count of rails in window as it
+was. With trtol = 1 the step is set by the
+truncation error far more than by the maximum, so no `regulate` figure moved by more than
+0.1 mV from 16 ns down to 1 ns, while the CPU time grew threefold.
+
+| Corner | Maximum step, ns | Lowest rail, mV | Highest rail, mV | Rails in window | Quiescent power, uW | CPU, s |
+|---|---|---|---|---|---|---|
+| fast | 16 | -31.87 | 43.68 | 5 | 258.02 | 463 |
+| fast | 8 | -31.79 | 43.70 | 5 | 257.95 | 487 |
+| fast | 4 | -31.84 | 43.76 | 5 | 257.91 | 675 |
+| fast | 2 | -31.85 | 43.76 | 5 | 257.89 | 941 |
+| tt | 8 | -33.85 | 42.50 | 5 | 169.30 | 487 |
+| tt | 4 | -33.83 | 42.45 | 5 | 169.28 | 593 |
+| tt | 2 | -33.84 | 42.47 | 5 | 169.27 | 870 |
+| tt | 1 | -33.85 | 42.46 | 5 | 169.26 | 1497 |
+| slow | 8 | -30.65 | 43.69 | 5 | 100.60 | 463 |
+| slow | 4 | -30.66 | 43.69 | 5 | 100.63 | 675 |
+| slow | 2 | -30.75 | 43.68 | 5 | 100.64 | 911 |
+
+In `turnon` at fast the worst error stayed within 2 mV at trtol = 7 as well, but single rails
+moved by up to 3 mV from one step to the next (rail 3 read 7.77, 9.39 and 10.99 mV at 8, 4 and
+2 ns). At trtol = 1 every rail stayed within 0.3 mV of the 0.5 ns run from 16 ns down. The
+trtol = 7 rows are the deck before trtol was set. The trtol = 1 rows at fast are the 8 ns run
+folder with `.options klu trtol=1` and the step edited, run with `ngspice -b run.sp`, and the tt
+and slow rows are the deck as it stands, with the switch driver extracted from its layout.
+
+| Corner | trtol | Maximum step, ns | Worst error, mV | Rail 3 error, mV | Smallest visit, nC | CPU, s |
+|---|---|---|---|---|---|---|
+| fast | 7 | 8 | 12.95 | 7.77 | 2.127 | 47 |
+| fast | 7 | 4 | 12.87 | 9.39 | 2.134 | 78 |
+| fast | 7 | 2 | 12.37 | 10.99 | 2.123 | 131 |
+| fast | 7 | 1 | 12.48 | 10.77 | 2.133 | 286 |
+| fast | 7 | 0.5 | 12.85 | 10.85 | 2.137 | 518 |
+| fast | 1 | 16 | 12.72 | 10.57 | 2.133 | 48 |
+| fast | 1 | 8 | 12.74 | 10.76 | 2.137 | 66 |
+| fast | 1 | 4 | 12.86 | 10.87 | 2.138 | 98 |
+| fast | 1 | 2 | 12.82 | 10.84 | 2.137 | 145 |
+| tt | 1 | 8 | 3.82 | 1.91 | 2.153 | 76 |
+| tt | 1 | 4 | 3.93 | 2.05 | 2.154 | 109 |
+| slow | 1 | 8 | -1.64 | -0.89 | 2.339 | 76 |
+| slow | 1 | 4 | -1.52 | -0.82 | 2.339 | 106 |
+
+The other integration controls were tried on `regulate` at fast with an 8 ns step, each by
+editing the `.options` line of that run folder and running `ngspice -b run.sp` in the copy.
+
+| Setting | Lowest rail, mV | Highest rail, mV | Rails in window | Quiescent power, uW | CPU, s |
+|---|---|---|---|---|---|
+| as chosen: trapezoidal, trtol 1, KLU, default tolerances | -31.79 | 43.70 | 5 | 257.95 | 487 |
+| reltol = 1e-4 | -31.79 | 43.67 | 5 | 257.88 | 916 |
+| bypass = 1 | -31.74 | 43.75 | 5 | 257.96 | 403 |
+| bypass = 1, abstol = 1e-10, vntol = 1e-5, chgtol = 1e-14 (the first cut's) | -28.28 | 44.14 | 5 | 257.51 | 284 |
+| method = gear | -31.76 | 43.57 | 5 | 257.79 | 615 |
+| Sparse 1.3 in place of KLU | -31.77 | 43.69 | 5 | 257.95 | 577 |
+| logic as extracted kit cells in place of d_cosim | -28.80 | 39.71 | 5 | 259.23 | 1349 |
+
+A tighter reltol moved nothing and doubled the CPU time. The first cut's loosened tolerances
+moved the lowest rail by 3.5 mV, beyond the bound, so they are gone. Device bypass moved no
+figure by more than 0.05 mV and saved 17 %, but it is left off, because it trades accuracy for
+time and the deck fits its budget without it. Gear integration was slower and no closer. KLU
+gave the same figures 1.19 times faster than Sparse 1.3.
+
+With the drawn switch driver and the recentred comparator that followed the study, the chosen
+settings give the figures below (`signoff sim signoff/rectifier.toml BENCH --corner CORNER`).
+At fast, `regulate` at a 4 ns step read -44.56 and 63.18 mV and 259.01 uW, and `turnon` 10.53 mV,
+so the 8 ns step still holds. Rail 1 sets the lowest figure and rail 5 the highest at every
+corner.
+
+| Corner | Lowest rail, mV | Highest rail, mV | Rails in window | Quiescent power, uW | `regulate` CPU, s | Turn-on error, mV | Smallest visit, nC | `turnon` CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| tt | -46.73 | 62.29 | 5 | 170.27 | 594 | 3.82 | 2.153 | 90 |
+| slow | -43.16 | 63.60 | 5 | 101.44 | 640 | -1.64 | 2.339 | 73 |
+| fast | -44.59 | 63.23 | 5 | 259.04 | 573 | 10.44 | 2.132 | 61 |
+
+`regulate` takes about 10 minutes of CPU a corner and `turnon` 1 to 1.5 minutes, so the two
+benches take about 34 CPU-minutes of a CI run at three corners.
+
+## Logic through d_cosim in the whole-macro benches
+
+The first cut simulated `rail_select` in `regulate` as synthesised kit cells from their extracted
+layouts. Those flip-flops take or lose state off the clock edge unless the step is fine, and the
+gate netlist costs more CPU than the budget allows. At fast with trtol = 1 and an 8 ns step it
+kept every rail in window (last row of the controls table), but took 1349 s against 487 s with
+the logic in Icarus.
+
+The whole-macro decks now run `rtl/rail_select.sv` itself in Icarus through ngspice's d_cosim
+(`simulation="ivlng"`), and its flip-flops are timed by the flow's slow and fast analysis
+instead. `make logic` compiles it with `iverilog -g2012` behind the wrapper
+`benches/rail_select_cosim.sv`, which bundles the ports into one input vector {clk, reset, fire,
+low[4:0]} and one output vector {watch[4:0], charge}. The first node of each d_cosim port list is
+the vector's highest bit. The wrapper is the first source, so that its `timescale` reaches
+`rail_select`. In `spice/rectifier.spice` an adc_bridge with its threshold at half of VDDL reads
+CLK, RST_N, FIRE_L and LOW1 to LOW5, and a dac_bridge drives each of WATCH1 to WATCH5 and CHARGE
+through a `sky130_fd_sc_hd__buf_2` simulated from its extracted layout.
+
+Note these points when you change the logic or its bench:
+
+- The reset enters the wrapper inverted. d_cosim sets every input to 0 at the start and passes on
+  only changes, so an RST_N held low from time zero would give the flip-flops no edge, and they
+  would stay unknown until the first clock. Inverted, the reset rises on the first step.
+- The bridges and buffers put about 2 ns between a CLK edge and the outputs.
+- The logic's own supply current is not simulated. In the gate-level run at fast, VDDL gave
+  1.38 uW, against 0.10 uW for the buffers and shifters with d_cosim, so `quiescent_uw` reads
+  about 1.3 uW low.
+
+A `regulate` run at fast with WATCH1 to WATCH5, CHARGE and the switch gates saved (the 8 ns run
+folder with those nets added to `save`) showed watch one-hot at every step after the first
+nanosecond, apart from the single step of each handover. It moved from rail 1 through rails 2,
+3, 4 and 5 and back to rail 1 every 8 or 9 us, with charge set at the first load (8.25 us) and
+cleared at 89.25 us, when no rail was below its tap, while watch stayed on rail 1. Every switch
+closed twice in the 12 cycles.
+
+## Start state of the whole-macro benches
+
+The first cut started its whole-macro decks from whatever operating point ngspice found, with the
+rails 30 mV below the taps of tt at every corner. At fast that left rail 5 only 22.7 mV below its
+own tap (1.8227 V), and the review of the first cut found the fast `regulate` starting from a
+gmin-stepped solution that drew 0.41 A from VDDA.
+
+Every whole-macro deck now starts from a defined state:
+
+- RST_N is held low for the first 0.5 us (`turnon`) or 1 us (`regulate`, `antiphase`). That forces
+  every latch of the switch drivers, so they need no initial condition.
+- The StrongARM output latches, which hold either state while CLKA is low, get `.ic` values on the
+  side their rail starts on.
+- Each rail starts at a set offset from its own tap at the corner and trim code: 30 mV below in
+  `regulate` and `turnon`, and in `antiphase` 10 mV above for rails 1 to 4 and 30 mV below for
+  rail 5.
+
+The taps come from the run itself. Each deck's control section includes
+`benches/include/start.spice`, which writes a deck of the reference alone at trim code 4
+(`benches/include/taps.spice`) under the run's own header of models, corner parameters and cells,
+takes its operating point, returns to the bench and sets the `rail_startK` parameters of the
+rails' `.ic` lines with `alterparam` and `reset`. Each deck prints every rail minus its tap at
+time zero (`start_offsetK_mv`) and the largest current from VDDA or VDDL in the first 100 ns
+(`start_current_ma`). The rows `regulate_start_current` (5 mA) and `turnon_start_current` (1 mA)
+hold that current well above a sane start and far below one that draws amperes.
+
+| Bench | Corner | Start offsets, mV | Start current, mA | VDDA at the initial solution, uA |
+|---|---|---|---|---|
+| regulate | tt | -30.05 to -30.06 | 0.447 | 48 |
+| regulate | slow | -30.05 to -30.06 | 0.317 | 31 |
+| regulate | fast | -30.05 | 0.570 | 66 |
+| turnon | tt | -29.61 to -29.97 | 0.068 | 46 |
+| turnon | slow | -29.61 to -29.96 | 0.049 | 29 |
+| turnon | fast | -29.71 to -29.98 | 0.083 | 65 |
+
+In `turnon` the taps at time zero sit up to 0.4 mV below those of the reference alone, in
+proportion to the tap number, so the rails start 29.6 to 30.0 mV below them. Tap 5 feeds the rail
+comparator's DC input there, and a few nanoamperes drawn at the top of the string would do this.
+With the drawn switch driver, ngspice still reaches each initial solution by dynamic gmin
+stepping, but that solution has every switch open, every LOW set and both comparators biased,
+and draws the tens of microamperes listed above.
+
+## Window figures set by tap glitches at each handover
+
+With the drawn switch driver, `regulate` reads its lowest and highest rail against the tap 13 and
+20 mV further out than before (table above), and the rails are not the cause. In the fast run
+with the rails, taps and gates saved (a copy of its run folder with those nets added to `save`),
+both figures fall 5 ns after the handover from rail 5 to rail 1 at 80.25 us. There TAP1 rose by
+37.8 mV towards TAP5 and TAP5 fell by 49.2 mV, with TAP4 and TAP3 pulled down by 24.3 and
+13.1 mV, which gives the lowest figure (rail 1, -44.6 mV) and the highest (rail 5, 63.2 mV). At
+the other handovers the taps dip by up to 20 mV for a few tens of nanoseconds.
+Against the settled taps the rails stay between -11.4 and +18.9 mV over the last five cycles.
+The pattern points at both tap mux inputs conducting for a moment while one SEL falls and the
+next rises. The window rows still hold at every corner, with at least 13 mV of margin.
+
+The cause was in `switch_driver`. A rising WATCH pulls the shifter's node down through a 4 um
+NMOS, and SEL rose at once through a 3/0.5 PMOS, while a falling WATCH must wait for the
+shifter's 0.5/1 load to pull that node up before SEL falls. At the 5-to-1 handover of `turnon`
+at tt, SEL1 passed 1.7 V at 904.5 ns and SEL5 only at 910 ns, and in those 6 ns the two tap mux
+switches joined TAP5 and TAP1, which moved by -45 and +48 mV and took more than 300 ns to come
+back. The SEL inverter's pull-up is now a 0.42/8 PMOS, so SEL rises in about 15 ns and the old
+rail's switch opens first, 8.4, 11.7 and 7.2 ns ahead at tt, slow and fast. TAP1 now moves by
++6 to +7 mV (the new SEL's gate charge) and TAP5 by -0.8 to -2.1 mV at the three corners. Each
+figure comes from a copy of the `turnon` run folder of `signoff run signoff/rectifier.toml`,
+cut to 2.2 us, with the taps and both SEL nets written out and the driver's device edited in
+its extracted netlist, run with `ngspice -b run.sp`. The drawn driver passes DRC and LVS with
+the new device (`signoff run signoff/switch_driver.toml`), and its delay from FIRE is
+unchanged.
+
+## Coil dropout with the EMF returning in antiphase
+
+`signoff sim signoff/rectifier.toml antiphase --corner tt`, the bench behind `make antiphase`,
+was run once on the settings above (780 s of CPU). The EMF runs for three coil cycles, stops
+for four and returns inverted at 56 us. Rails 1 to 4 start 10 mV above their taps and rail 5
+30 mV below. The table gives COIL minus RAIL at every rising gate midpoint (GN past VDDA/2).
+
+| Rail | Gate midpoint, us | COIL minus RAIL, mV |
+|---|---|---|
+| 5 | 10.52 | -0.35 |
+| 1 | 26.24 | 3.49 |
+| 2 | 34.46 | 4.13 |
+| 3 | 42.75 | 4.43 |
+| 4 | 51.22 | 4.48 |
+| 2 | 86.41 | 6.45 |
+| 3 | 94.81 | 5.79 |
+| 4 | 102.98 | 5.05 |
+| 5 | 111.14 | 4.26 |
+| 1 | 118.22 | 7.81 |
+
+The tank rings on through the dropout, its peak falling from 0.72 V to 0.38 V by 56 us, so rails
+1 to 4 were served as they drooped below their taps. At 56.25 us the logic loaded rail 5 with
+charge set, just as the inverted EMF pulled the swing down to between 0.12 and 0.27 V, below
+rail 5, so no crossing came. The watchdog moved watch to rail 1 at 72.25 us with charge low, and
+no switch closed while the coil crossed rail 1. The next normal load, at 83.25 us, took rail 2
+with charge set. No switch closed with the coil above its rail by more than 7.8 mV
+(`antiphase_worst_mv`), and none by more than the 40 mV of the turn-on row
+(`antiphase_wide_closings` = 0). The watch and charge sequence comes from a copy of the run folder
+with those nets added to `save`.
