@@ -54,9 +54,9 @@ sign-off run samples mismatch at tt alone. The corners are tt (3.3 V, 1.8 V, 27 
 3.0 V, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low).
 
 The view column says what was simulated. "Core extracted" means that the coil and rail
-comparators (`slope_comparator`) and the switch drivers (`switch_driver`) come from their
-extracted layouts, with C-only extraction, and every other block from its xschem netlist with
-junction areas and estimated wire loads. "Extracted" means that every cell of the bench is
+comparators (`slope_comparator`) and the switch drivers (`switch_driver`) that the bench holds
+come from their extracted layouts, with C-only extraction, and every other block from its
+xschem netlist with junction areas and estimated wire loads. "Extracted" means that every cell of the bench is
 drawn, and "schematic" that none is. In the whole-macro benches the logic runs in Icarus through
 d_cosim and drives the macro through kit buffer cells. The margin is the distance from the worst
 corner to the nearer limit.
@@ -64,24 +64,24 @@ corner to the nearer limit.
 | Row | Limit | tt | slow | fast | Margin | Bench | View |
 |---|---|---|---|---|---|---|---|
 | Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | core extracted |
-| Lowest rail minus tap, mV | -60 to 100 | -46.7 | -43.2 | -44.6 | 13.3 | regulate | core extracted |
-| Highest rail minus tap, mV | -60 to 100 | 62.3 | 63.6 | 63.2 | 36.4 | regulate | core extracted |
+| Lowest rail minus tap, mV | -60 to 100 | -13.9 | -15.0 | -17.5 | 42.5 | regulate | core extracted |
+| Highest rail minus tap, mV | -60 to 100 | 27.6 | 28.3 | 30.9 | 69.1 | regulate | core extracted |
 | Quiescent power, uW | 280 at tt | 170.3 | | | 109.7 | regulate | core extracted |
-| Start current, first 100 ns, mA | 5 | 0.45 | 0.32 | 0.57 | 4.43 | regulate | core extracted |
-| Turn-on error, mV | ±40 | 3.8 | -1.6 | 10.4 | 29.6 | turnon | core extracted |
-| Turn-on error under mismatch, mV (30 samples) | ±40 | -7.6 to 6.3 | | | 32.4 | turnmatch | core extracted |
-| Smallest charge of a visit, nC | 1 or more | 2.15 | 2.34 | 2.13 | 1.13 | turnon | core extracted |
+| Start current, first 100 ns, mA | 5 | 0.31 | 0.22 | 0.40 | 4.60 | regulate | core extracted |
+| Turn-on error, mV | ±40 | 3.9 | -1.6 | 10.5 | 29.5 | turnon | core extracted |
+| Turn-on error under mismatch, mV (30 samples) | ±40 | -7.5 to 5.8 | | | 32.5 | turnmatch | core extracted |
+| Smallest charge of a visit, nC | 1 or more | 2.17 | 2.36 | 2.14 | 1.14 | turnon | core extracted |
 | Stop high when fire rises | 0 | 0 | 0 | 0 | 0 | turnon | core extracted |
 | Offset sigma, mV (30 samples) | 6 | 3.32 | 3.09 | 3.16 | 2.68 | offset | schematic |
 | Reference step error, % | ±15 | -0.75 | 0.36 | -2.21 | 12.79 | refstep | schematic |
 | Reference start-up, us | 50 | 2.79 | 3.50 | 2.17 | 46.5 | startup | schematic |
-| Comparator bias start-up, us | 50 | 5.13 | 6.34 | 3.79 | 43.7 | startup | extracted |
+| Comparator bias start-up, us | 50 | 5.13 | 6.34 | 3.79 | 43.7 | startup | core extracted |
 | Reference phase margin, degrees | 45 | 85.5 | 85.6 | 85.7 | 40.5 | stability | schematic |
 | Comparator current over 1.45 to 1.95 V, % | ±20 | -6.2 | -4.5 | -7.4 | 12.6 | cmsweep | extracted |
 | Comparator residual timing, ns | ±40 | 6.8 | -7.8 | 18.7 | 21.3 | cmsweep | extracted |
 | Rail trip under mismatch, mV (30 samples) | ±40 | 4.3 to 14.4 | | | 25.6 | railtrip | extracted |
-| Reset opens a conducting switch, ns | 100 | 26.4 | 31.4 | 22.9 | 68.6 | safety | core extracted |
-| Loss of VDDL opens a conducting switch, ns | 100 | 79.2 | 83.6 | 75.1 | 16.4 | safety | core extracted |
+| Reset opens a conducting switch, ns | 100 | 26.9 | 31.6 | 22.6 | 68.4 | safety | core extracted |
+| Loss of VDDL opens a conducting switch, ns | 100 | 79.1 | 87.9 | 79.0 | 12.1 | safety | core extracted |
 | Closures with VDDL at 0 V or at 1.0 V with RST_N low | 0 | 0 | 0 | 0 | 0 | safety | core extracted |
 | Gates on during a VDDA ramp applied last | 0 | 0 | 0 | 0 | 0 | powerup | core extracted |
 | Rail droop beyond the sinks, VDDA last, uV | 1000 | 4.9 | 5.3 | 5.7 | 994 | powerup | core extracted |

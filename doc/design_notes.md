@@ -417,7 +417,8 @@ corner.
 | fast | -44.59 | 63.23 | 5 | 259.04 | 573 | 10.44 | 2.132 | 61 |
 
 `regulate` takes about 10 minutes of CPU a corner and `turnon` 1 to 1.5 minutes, so the two
-benches take about 34 CPU-minutes of a CI run at three corners.
+benches take about 34 CPU-minutes of a CI run at three corners. The rail figures in this table were set by tap glitches that the next sections describe and
+that a later change to the driver removed.
 
 ## Logic through d_cosim in the whole-macro benches
 
@@ -521,7 +522,9 @@ figure comes from a copy of the `turnon` run folder of `signoff run signoff/rect
 cut to 2.2 us, with the taps and both SEL nets written out and the driver's device edited in
 its extracted netlist, run with `ngspice -b run.sp`. The drawn driver passes DRC and LVS with
 the new device (`signoff run signoff/switch_driver.toml`), and its delay from FIRE is
-unchanged.
+unchanged. With the new driver, `signoff run signoff/rectifier.toml` reads the lowest rail against its
+tap at -13.9, -15.0 and -17.5 mV and the highest at 27.6, 28.3 and 30.9 mV at tt, slow and fast,
+against -46.7 to -43.2 and 62.3 to 63.6 mV before.
 
 ## Coil dropout with the EMF returning in antiphase
 
