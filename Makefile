@@ -39,7 +39,7 @@ build/logic/rail_select_cosim.vvp: benches/rail_select_cosim.sv rtl/rail_select.
 .PHONY: layout
 layout: build/layout/slope_comparator.gds build/layout/switch_driver.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
