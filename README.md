@@ -129,9 +129,10 @@ antiphase` runs the coil dropout case of the design review, and `make crossings`
 block's shortest bench at the crossing corners and rewrites `doc/crossings.md`. Both are too
 long for CI.
 
-A whole `make test` takes about CI_WALL minutes on 8 cores and CI_CPU minutes of CPU in all, so
-a 2-core machine needs about CI_TWO minutes. The regulation run is the longest single run, at
-about 10 minutes of CPU a corner on one thread.
+A whole `.ci/run` on a clean clone took 13 minutes on 8 cores and 84 minutes of CPU in all
+(measured with `/usr/bin/time` around `bash .ci/run`), so a 2-core machine needs about 45
+minutes. The regulation run is the longest single run, at about 10 minutes of CPU a corner on
+one thread, and the 30 mismatch samples of `turnmatch` take about 12 minutes of CPU together.
 
 ## Layout of the project
 
