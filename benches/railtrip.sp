@@ -35,6 +35,7 @@ xcmp5 vdda 0 ac5 dc5 stop5 slope_comparator
 cstop1 stop1 0 80f
 cstop5 stop5 0 80f
 
+* Halving the maximum step from 2 to 1 ns moved the trip by under 0.01 mV.
 .control
 save v(rail1) v(rail5) v(stop1) v(stop5) v(tapsrc1) v(tapsrc5)
 tran 0.5n $&tend 0 2n

@@ -56,8 +56,8 @@ sign-off run samples mismatch at tt alone. The corners are tt (3.3 V, 1.8 V, 27 
 The view column says what was simulated. "Core extracted" means that the coil and rail
 comparators (`slope_comparator`) and the switch drivers (`switch_driver`) that the bench holds
 come from their extracted layouts, with C-only extraction, and every other block from its
-xschem netlist with junction areas and estimated wire loads. "Extracted" means that every cell of the bench is
-drawn, and "schematic" that none is. In the whole-macro benches the logic runs in Icarus through
+xschem netlist with junction areas and estimated wire loads. "Extracted" means that every
+cell of the bench is drawn, and "schematic" that none is. In the whole-macro benches the logic runs in Icarus through
 d_cosim and drives the macro through kit buffer cells. The margin is the distance from the worst
 corner to the nearer limit.
 
@@ -95,10 +95,16 @@ transistors, where it reads +36.8 ns (ss, resistors and capacitors low) and -33.
 The driver's delay from FIRE to its switch's threshold, into the switch's own gate, is 2.29,
 2.90 and 1.95 ns at tt, slow and fast against the 10 ns of the turn-on budget.
 
-| Cell | Size | Picture |
+| Cell | Size | Area |
 |---|---|---|
-| `slope_comparator` | 139.6 x 41.4 um | `doc/slope_comparator_layout.png` |
-| `switch_driver` | 122.1 x 46.9 um | `doc/switch_driver_layout.png` |
+| `slope_comparator` | 139.6 x 41.4 um | 5782 um2 |
+| `switch_driver` | 122.1 x 46.9 um | 5729 um2 |
+
+![Drawn slope comparator](doc/slope_comparator_layout.png)
+
+![Drawn switch driver](doc/switch_driver_layout.png)
+
+The pictures are made by `scripts/layout_png.py` from the GDS that `make layout` writes.
 
 Each block's shortest bench was also run once at the crossings that the operating ranges allow
 (`make crossings`, outside CI), and `doc/crossings.md` holds the tables of that run. The rows of
