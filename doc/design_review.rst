@@ -71,8 +71,9 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
      - minor
      - ``rail_switch`` is one cell for all five rails: a native NMOS (2800/0.9) carries every
        rail, because the thick-oxide NMOS collapses on the top rails at the slow corner and the
-       PMOS is five to nine times worse per um. A DC deck of the switch alone gave 1.93 to
-       2.96 Ohm and 9.8 to 17.3 pC a cycle over the three corners and five rails.
+       PMOS is five to nine times worse per um. A DC deck of the switch alone, not kept in the
+       project, gave 1.93 to 2.96 Ohm and 9.8 to 17.3 pC a cycle over the three corners and
+       five rails.
      - ``quiescent_uw`` of ``regulate`` at tt, and the energy of one visit
        (``visit_energy_pj``) printed by ``turnon``. Efficiency on the model is not built yet.
    * - R7

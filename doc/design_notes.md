@@ -301,9 +301,11 @@ held with its bias node at VDDA at the slow corner, exactly when the fast ramp o
 ended. The node voltages had settled after 1.8 us. Trapezoidal integration left the supply current
 alternating between 10.05 and 10.70 uA from step to step, and the breakpoint at 10 us restarted
 the integration and ended the ringing, so the 2 % band was left only then. The deck now
-integrates with gear, and the held comparator settles in 0.33 to 2.7 us (`signoff sim
-signoff/rectifier.toml startup --corner slow`). Halving the maximum step from 40 to 20 ns left
-`bias_settle_us` at 6.3487 us and `ref_settle_us` at 3.50726 us at slow.
+integrates with gear, and the held comparators settle in 0.25 to 1.9 us over the three
+corners (`signoff run signoff/rectifier.toml`, the `settle_vamp*` lines of each startup
+run.log). Halving the maximum step from 40 to 20 ns at slow, on
+the final circuit, left `bias_settle_us` at 6.3355 us and moved `ref_settle_us` from 3.5047 to
+3.5079 us (`signoff sim` at slow on the deck and on a copy with the step halved).
 
 ## Drawn comparator late at the passives-low crossing
 
@@ -521,8 +523,8 @@ rail's switch opens first, 8.4, 11.7 and 7.2 ns ahead at tt, slow and fast. TAP1
 figure comes from a copy of the `turnon` run folder of `signoff run signoff/rectifier.toml`,
 cut to 2.2 us, with the taps and both SEL nets written out and the driver's device edited in
 its extracted netlist, run with `ngspice -b run.sp`. The drawn driver passes DRC and LVS with
-the new device (`signoff run signoff/switch_driver.toml`), and its delay from FIRE is
-unchanged. With the new driver, `signoff run signoff/rectifier.toml` reads the lowest rail against its
+the new device (`signoff run signoff/switch_driver.toml`), and its delay from FIRE moved by
+under 0.05 ns, to 2.29, 2.90 and 1.95 ns at tt, slow and fast. With the new driver, `signoff run signoff/rectifier.toml` reads the lowest rail against its
 tap at -13.9, -15.0 and -17.5 mV and the highest at 27.6, 28.3 and 30.9 mV at tt, slow and fast,
 against -46.7 to -43.2 and 62.3 to 63.6 mV before.
 
