@@ -526,7 +526,10 @@ its extracted netlist, run with `ngspice -b run.sp`. The drawn driver passes DRC
 the new device (`signoff run signoff/switch_driver.toml`), and its delay from FIRE moved by
 under 0.05 ns, to 2.29, 2.90 and 1.95 ns at tt, slow and fast. With the new driver, `signoff run signoff/rectifier.toml` reads the lowest rail against its
 tap at -13.9, -15.0 and -17.5 mV and the highest at 27.6, 28.3 and 30.9 mV at tt, slow and fast,
-against -46.7 to -43.2 and 62.3 to 63.6 mV before.
+against -46.7 to -43.2 and 62.3 to 63.6 mV before. On this final circuit, halving the maximum step to 4 ns
+(`signoff sim signoff/rectifier.toml BENCH --corner C --at max_step=4e-9`) gave -13.85 and
+27.56 mV and 170.33 uW for `regulate` at tt, and 10.58 mV and 2.140 nC for `turnon` at fast,
+against -13.88, 27.57, 170.34, 10.47 and 2.140 at 8 ns.
 
 ## Coil dropout with the EMF returning in antiphase
 
