@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic test regulate crossings antiphase clean
+.PHONY: all netlists logic test regulate crossings antiphase flow plots clean
 
 all: netlists logic layout
 
@@ -53,6 +53,14 @@ regulate: all
 # Run each block's shortest bench at the crossing corners, outside CI
 crossings: all
 	tclsh scripts/crossings.tcl 4
+
+# Take the logic through the OpenROAD flow by hand, in build/flow
+flow:
+	tclsh flow/flow.tcl
+
+# Draw the datasheet's curves from the last signoff run of the rectifier (needs gnuplot)
+plots:
+	tclsh scripts/datasheet_plots.tcl build/signoff/rectifier/spec doc
 
 # Run the coil dropout case, too long for CI
 antiphase: all

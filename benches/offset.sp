@@ -41,8 +41,9 @@ xdut vdut vddl 0 clka inp inn low strongarm
 clow low 0 5f
 
 * Use gear integration, because the trapezoidal rule rings on the latch outputs
-* at large steps and can fake a decision.
-.option method=gear
+* at large steps and can fake a decision. Tighten reltol to 1e-4, because at the default
+* the decisions near the threshold moved the mean offset by 2 mV.
+.option method=gear reltol=1e-4
 
 .control
 save v(low) v(inp) v(inn) i(vdut)

@@ -71,7 +71,10 @@ foreach rail 1 2 3 4 5
   let difference = v(rail$rail) - v(xdut.tap$rail)
   meas tran low_$rail min difference from=56u to=96u
   meas tran high_$rail max difference from=56u to=96u
-  meas tran mean_$rail avg v(rail$rail) from=56u to=96u
+  let above_mid = v(rail$rail) - v(vmid)
+  meas tran mean_$rail avg above_mid from=56u to=96u
+  let mean_mv = 1000 * mean_$rail
+  echo rail_mean{$rail}_mv = $&mean_mv
   let index = $rail - 1
   let window_lows[index] = low_$rail
   let window_highs[index] = high_$rail

@@ -44,8 +44,9 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
      - A watchdog advance in ``rail_select`` loads watch with charge low. Charge rises only at
        a normal load after the next synchronised fall of fire.
      - Logic case "watchdog advances with charge low" and "charge still low while fire is
-       high" in ``tests/logic/rail_select_cases.sv``. The macro run with the EMF returning in
-       antiphase is not built yet and is listed in ``signoff/pending``.
+       high" in ``tests/logic/rail_select_cases.sv``, and the watchdog case of the ``logic``
+       testbench. ``make antiphase`` runs the macro with the EMF returning in antiphase,
+       outside CI, and its result is recorded in the design notes.
    * - R4
      - A load four clocks after fire falls leaves the muxes and slope front ends about 0.3 us
        before the next crossing, and stop can still be high when fire rises.
@@ -174,6 +175,10 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
        rail 1 with charge low, and the next load picks from rails 2 to 5 because the round
        robin is built from watch, so rail 1 starves. A watch of 00000 survives the rotation.
      - moderate
-     - Not built yet: the round robin from the last rail served, and watch back to one-hot
-       within one coil cycle.
-     - Listed in ``signoff/pending`` until the logic bench around the model has cases for both.
+     - ``rail_select`` keeps a served register, the last rail whose turn ended with charge
+       set, and loads the first low rail after it. A watchdog advance also ends a turn, so an
+       unreachable rail passes its turn on. A watch that is not one-hot returns to rail 1 with
+       charge low at the next clock edge.
+     - ``logic`` (rows ``logic_failures`` and ``logic_cycles``): rail 5 out of reach with rail
+       1 served, the first round after reset, and recovery from 00000, 00110 and 11111. Fault
+       ``round_robin_slip`` must fail ``logic_failures``.

@@ -15,6 +15,9 @@ module rail_select (
     logic       fire_fell;
     logic [3:0] silent;
     logic       watchdog;
+    logic       watch_valid;
+    logic [4:0] served;
+    logic [4:0] last_turn;
     logic [4:0] next_rail;
 
     // Synchronise fire
@@ -43,12 +46,20 @@ module rail_select (
 
     assign watchdog = (silent == 4'(WatchdogCycles - 1));
 
-    // Pick the first rail after the watched one that is below its tap, else the lowest
-    logic [4:0] above;
+    // Check that exactly one rail is watched
+    assign watch_valid = (watch != 5'b00000) && ((watch & (watch - 5'd1)) == 5'b00000);
+
+    // Take the round robin from the last rail whose turn ended with charge set, at a fall of
+    // fire or at the watchdog. A rail that the coil cannot reach then passes its turn on, and
+    // the idle turns that the watchdog gives with charge low move nothing.
+    assign last_turn = charge ? watch : served;
+
+    // Pick the first rail after that one that is below its tap
+    logic [4:0] after;
     logic [4:0] later;
 
-    assign above = ~((watch << 1) - 5'd1);
-    assign later = low & above;
+    assign after = ~((last_turn << 1) - 5'd1);
+    assign later = low & after;
 
     always_comb begin
         if (later != 5'b00000) begin
@@ -60,17 +71,25 @@ module rail_select (
         end
     end
 
-    // Load a new watch at each coil cycle; the watchdog moves on with charge low
+    // Load a new watch at each coil cycle; the watchdog moves on with charge low. Reset leaves
+    // rail 5 as the last served, so that the first round starts at rail 1. A watch that is not
+    // one-hot goes back to rail 1 with charge low at the next edge, and served keeps its rail.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            watch  <= 5'b00001;
+            charge <= 1'b0;
+            served <= 5'b10000;
+        end else if (!watch_valid) begin
             watch  <= 5'b00001;
             charge <= 1'b0;
         end else if (fire_fell) begin
             watch  <= next_rail;
             charge <= |low;
+            served <= last_turn;
         end else if (watchdog) begin
             watch  <= {watch[3:0], watch[4]};
             charge <= 1'b0;
+            served <= last_turn;
         end
     end
 

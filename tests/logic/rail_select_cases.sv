@@ -40,17 +40,21 @@ module rail_select_cases;
         expect_state("reset state", 5'b00001, 1'b0);
         rst_n = 1'b1;
 
-        // Serve rails in round-robin order
+        // Start the first round after reset at rail 1
         low = 5'b11111;
         #1300 fire = 1'b1;
         #4000 fire = 1'b0;
         #2100;
         expect_state("unchanged two clocks after the fall", 5'b00001, 1'b0);
         #1000;
-        expect_state("loaded within three clocks", 5'b00010, 1'b1);
+        expect_state("first load after reset takes rail 1", 5'b00001, 1'b1);
         #1600;
+
+        // Serve rails in round-robin order
         coil_cycle();
-        expect_state("next rail", 5'b00100, 1'b1);
+        expect_state("rail 1 to rail 2", 5'b00010, 1'b1);
+        coil_cycle();
+        expect_state("rail 2 to rail 3", 5'b00100, 1'b1);
         coil_cycle();
         expect_state("rail 3 to rail 4", 5'b01000, 1'b1);
         coil_cycle();
@@ -58,9 +62,9 @@ module rail_select_cases;
         coil_cycle();
         expect_state("rail 5 to rail 1", 5'b00001, 1'b1);
         coil_cycle();
-        expect_state("rail 1 to rail 2", 5'b00010, 1'b1);
+        expect_state("rail 1 to rail 2 again", 5'b00010, 1'b1);
         coil_cycle();
-        expect_state("rail 2 to rail 3", 5'b00100, 1'b1);
+        expect_state("rail 2 to rail 3 again", 5'b00100, 1'b1);
 
         // Ignore a dip of fire that one clock edge catches
         #1300 fire = 1'b1;
@@ -102,12 +106,56 @@ module rail_select_cases;
         expect_state("charge still low while fire is high", 5'b00001, 1'b0);
         #2000 fire = 1'b0;
         #3500;
-        expect_state("normal load sets charge", 5'b00010, 1'b1);
+        expect_state("normal load after the watchdog takes rail 1", 5'b00001, 1'b1);
 
         // Reset clears charge at once
         #1200 rst_n = 1'b0;
         #10;
         expect_state("asynchronous reset", 5'b00001, 1'b0);
+
+        // Keep rail 5 out of the coil's reach, so that the watchdog passes its turn on to rail 1
+        #990 rst_n = 1'b1;
+        low = 5'b11111;
+        coil_cycle();
+        expect_state("rail 1 first after a reset", 5'b00001, 1'b1);
+        for (int round = 1; round <= 3; round++) begin
+            repeat (4) coil_cycle();
+            expect_state($sformatf("round %0d reaches rail 5", round), 5'b10000, 1'b1);
+            #16000;
+            expect_state($sformatf("round %0d watchdog leaves rail 5", round), 5'b00001, 1'b0);
+            coil_cycle();
+            expect_state($sformatf("round %0d serves rail 1 after rail 5", round), 5'b00001, 1'b1);
+        end
+
+        // Lose the coil for three watchdog periods with rail 3 watched
+        coil_cycle();
+        coil_cycle();
+        expect_state("rail 3 watched before the dropout", 5'b00100, 1'b1);
+        #48000;
+        expect_state("three watchdog advances with charge low", 5'b00001, 1'b0);
+        coil_cycle();
+        expect_state("round goes on after rail 3", 5'b01000, 1'b1);
+
+        // Upset the watch to no rail across one clock edge
+        coil_cycle();
+        expect_state("rail 5 watched before the upset", 5'b10000, 1'b1);
+        #100 force dut.watch = 5'b00000;
+        #1000 release dut.watch;
+        #6900;
+        expect_state("no rail upset back to one-hot within a coil cycle", 5'b00001, 1'b0);
+        coil_cycle();
+        expect_state("upset rail 5 gets its turn again", 5'b10000, 1'b1);
+
+        // Upset the watch to two rails
+        coil_cycle();
+        coil_cycle();
+        expect_state("rail 2 watched before the upset", 5'b00010, 1'b1);
+        #100 force dut.watch = 5'b10100;
+        #1000 release dut.watch;
+        #6900;
+        expect_state("two rails upset back to one-hot within a coil cycle", 5'b00001, 1'b0);
+        coil_cycle();
+        expect_state("upset rail 2 gets its turn again", 5'b00010, 1'b1);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -46,59 +46,38 @@ than its sink takes, and the order above is a recommendation rather than a condi
 
 ## Results
 
-Every figure below was printed by one run of `signoff run signoff/rectifier.toml` (the table
-that it leaves in `build/signoff/rectifier/spec/`), except the rows marked with a configuration
-of their own and the offset sigma at slow and fast, which came from `signoff sim
-signoff/rectifier.toml offset --corner slow --samples 30` (and `--corner fast`), because a
-sign-off run samples mismatch at tt alone. The corners are tt (3.3 V, 1.8 V, 27 C), slow (ss,
-3.0 V, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low).
-
-The view column says what was simulated. "Core extracted" means that the coil and rail
-comparators (`slope_comparator`) and the switch drivers (`switch_driver`) that the bench holds
-come from their extracted layouts, with C-only extraction, and every other block from its
-xschem netlist with junction areas and estimated wire loads. "Extracted" means that every
-cell of the bench is drawn, and "schematic" that none is. In the whole-macro benches the logic runs in Icarus through
-d_cosim and drives the macro through kit buffer cells. The margin is the distance from the worst
-corner to the nearer limit.
+The datasheet (`doc/datasheet.md`) gives every figure with its corner, its bench and its view,
+from one run of `signoff run signoff/rectifier.toml`. The table below repeats the rows of the
+specification from that run. The corners are tt (3.3 V, 1.8 V, 27 C), slow (ss, 3.0 V, 1.62 V,
+0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low). "Core extracted"
+means that the comparators and switch drivers come from their extracted layouts and every other
+block from its xschem netlist, and "model" that the figure comes from the real-number model on
+parameters from block runs at the same corner. The margin is the distance from the worst corner
+to the nearer limit.
 
 | Row | Limit | tt | slow | fast | Margin | Bench | View |
 |---|---|---|---|---|---|---|---|
-| Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | core extracted |
-| Lowest rail minus tap, mV | -60 to 100 | -13.9 | -15.0 | -17.5 | 42.5 | regulate | core extracted |
-| Highest rail minus tap, mV | -60 to 100 | 27.6 | 28.3 | 30.9 | 69.1 | regulate | core extracted |
-| Quiescent power, uW | 280 at tt | 170.3 | | | 109.7 | regulate | core extracted |
-| Start current, first 100 ns, mA | 5 | 0.31 | 0.22 | 0.40 | 4.60 | regulate | core extracted |
 | Turn-on error, mV | ±40 | 3.9 | -1.6 | 10.5 | 29.5 | turnon | core extracted |
-| Turn-on error under mismatch, mV (30 samples) | ±40 | -7.5 to 5.8 | | | 32.5 | turnmatch | core extracted |
-| Smallest charge of a visit, nC | 1 or more | 2.17 | 2.36 | 2.14 | 1.14 | turnon | core extracted |
-| Stop high when fire rises | 0 | 0 | 0 | 0 | 0 | turnon | core extracted |
-| Offset sigma, mV (30 samples) | 6 | 3.32 | 3.09 | 3.16 | 2.68 | offset | schematic |
+| Offset sigma, mV (30 samples) | 6 | 3.18 | 3.14 | 3.20 | 2.80 | offset | schematic |
 | Reference step error, % | ±15 | -0.75 | 0.36 | -2.21 | 12.79 | refstep | schematic |
+| Lowest rail minus tap, mV | -60 to 100 | -14.0 | -16.6 | -17.1 | 42.9 | regulate | core extracted |
+| Highest rail minus tap, mV | -60 to 100 | 27.5 | 28.7 | 30.8 | 69.2 | regulate | core extracted |
+| Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | core extracted |
 | Reference start-up, us | 50 | 2.79 | 3.50 | 2.17 | 46.5 | startup | schematic |
-| Comparator bias start-up, us | 50 | 5.13 | 6.34 | 3.79 | 43.7 | startup | core extracted |
-| Reference phase margin, degrees | 45 | 85.5 | 85.6 | 85.7 | 40.5 | stability | schematic |
-| Comparator current over 1.45 to 1.95 V, % | ±20 | -6.2 | -4.5 | -7.4 | 12.6 | cmsweep | extracted |
-| Comparator residual timing, ns | ±40 | 6.8 | -7.8 | 18.7 | 21.3 | cmsweep | extracted |
-| Rail trip under mismatch, mV (30 samples) | ±40 | 4.3 to 14.4 | | | 25.6 | railtrip | extracted |
-| Reset opens a conducting switch, ns | 100 | 26.9 | 31.6 | 22.6 | 68.4 | safety | core extracted |
-| Loss of VDDL opens a conducting switch, ns | 100 | 79.1 | 87.9 | 79.0 | 12.1 | safety | core extracted |
-| Closures with VDDL at 0 V or at 1.0 V with RST_N low | 0 | 0 | 0 | 0 | 0 | safety | core extracted |
-| Gates on during a VDDA ramp applied last | 0 | 0 | 0 | 0 | 0 | powerup | core extracted |
-| Rail droop beyond the sinks, VDDA last, uV | 1000 | 4.9 | 5.3 | 5.7 | 994 | powerup | core extracted |
-| Current into VDDA, VDDA last, uA | 50 | 9.6 | 8.1 | 12.2 | 37.8 | powerup | core extracted |
+| Quiescent power, uW | 280 at tt | 168.7 | | | 111.3 | regulate | core extracted |
+| Model against transistors, rail means, mV | 20 | 6.58 | 6.24 | 9.04 | 11.0 | agreement | model |
+| Rise from VMID, coil cycles | 100 | 18 | 17 | 18 | 82 | model | model |
+| Efficiency, % (stretch) | 85 or more | 92.22 | 91.17 | 92.25 | 6.17 | model | model |
 
-The drawn cells have configurations of their own, each of kind analog, with zero DRC errors in
-the kit's KLayout deck and in Magic's full rules and an LVS match (`signoff run
-signoff/slope_comparator.toml` and `signoff run signoff/switch_driver.toml`, both SIGNOFF PASS).
-The comparator's residual timing is also judged there at the two crossings of passives against
-transistors, where it reads +36.8 ns (ss, resistors and capacitors low) and -33.3 ns (ff, high).
-The driver's delay from FIRE to its switch's threshold, into the switch's own gate, is 2.29,
-2.90 and 1.95 ns at tt, slow and fast against the 10 ns of the turn-on budget.
-
-| Cell | Size | Area |
-|---|---|---|
-| `slope_comparator` | 139.6 x 41.4 um | 5782 um2 |
-| `switch_driver` | 122.1 x 46.9 um | 5729 um2 |
+The offset sigma came from `signoff sim signoff/rectifier.toml offset --corner tt --samples 30`
+(and `--corner slow`, `--corner fast`), run after the bench's tolerance was tightened, and a
+sign-off run samples mismatch at tt alone.
+The same run also holds the rows of the design review (safety, power-up, start current,
+mismatch of the turn-on and of the rail trip), the logic testbench, the reset test and the
+OpenROAD flow, all met, and the datasheet lists them. The drawn cells have configurations of
+their own, each of kind analog, with zero DRC errors in the kit's KLayout deck and in Magic's
+full rules and an LVS match (`signoff run signoff/slope_comparator.toml` and `signoff run
+signoff/switch_driver.toml`, both SIGNOFF PASS).
 
 ![Drawn slope comparator](doc/slope_comparator_layout.png)
 
@@ -107,9 +86,8 @@ The driver's delay from FIRE to its switch's threshold, into the switch's own ga
 The pictures are made by `scripts/layout_png.py` from the GDS that `make layout` writes.
 
 Each block's shortest bench was also run once at the crossings that the operating ranges allow
-(`make crossings`, outside CI), and `doc/crossings.md` holds the tables of that run. The rows of
-the real-number model, the logic bench and the flow are not built yet, and are listed with
-their reasons in `signoff/pending`, which `make test` prints at the end.
+(`make crossings`, outside CI), and `doc/crossings.md` holds the tables of that run. Nothing of
+the specification is open. `signoff/pending` holds no row, and `make test` prints it at the end.
 
 ## Using it
 
@@ -117,8 +95,9 @@ The project needs the sign-off command `signoff`, which judges every figure agai
 specification's limits in `signoff/rectifier.limits.toml`. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`. It also needs xschem, Magic, ngspice (with d_cosim), Yosys (with read_slang),
-Icarus Verilog, KLayout's Python module for the layout pictures, Tcl with tcllib, and the
-SKY130 PDK under `PDK_ROOT`.
+Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` with OpenROAD and KLayout, KLayout's
+Python module for the layout pictures, Tcl with tcllib, and the SKY130 PDK under `PDK_ROOT`.
+gnuplot draws the datasheet's curves (`make plots`), outside CI.
 
 Run the regulation bench of the whole macro at the typical corner, which prints each rail's
 lowest and highest value against its tap over the last five of 12 coil cycles:
@@ -133,7 +112,8 @@ Build everything from source (netlists, logic and layouts), run the project's te
 `signoff sim signoff/rectifier.toml BENCH --corner tt` runs one bench while you design. `make
 antiphase` runs the coil dropout case of the design review, and `make crossings` runs each
 block's shortest bench at the crossing corners and rewrites `doc/crossings.md`. Both are too
-long for CI.
+long for CI. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
+`doc/model.md` tells how to run the real-number model on a parameter file.
 
 A whole `.ci/run` on a clean clone took 13 minutes on 8 cores and 84 minutes of CPU in all
 (measured with `/usr/bin/time` around `bash .ci/run`), so a 2-core machine needs about 45
@@ -148,11 +128,13 @@ one thread, and the 30 mismatch samples of `turnmatch` take about 12 minutes of 
 | `spice/` | hand-written levels above the leaf cells: `reference`, `power_stage`, `rectifier` |
 | `layout/` | Magic scripts that draw `slope_comparator` and `switch_driver` from the kit's devices |
 | `rtl/` | `rail_select`, the rail choice and its watchdog |
-| `benches/` | ngspice decks, the trim-search command bench and the logic's d_cosim wrapper |
-| `scripts/` | synthesis, the gate-netlist converter, the step-error figure, the crossing run and the layout pictures |
+| `model/` | the real-number SystemVerilog model, its block parameter runs and its records |
+| `flow/` | ORFS configuration, constraints and scripts that route `rail_select` and time it at slow and fast |
+| `benches/` | ngspice decks, the command benches (trim search, model, agreement, logic), the model's run top, the logic testbench and reset test, and the logic's d_cosim wrapper |
+| `scripts/` | synthesis, the gate-netlist converter, the step-error figure, the crossing run, the layout pictures and the datasheet plots |
 | `signoff/` | the configurations, the locked limits and the open items |
-| `tests/` | tests of the project's own scripts and of the logic, and the planted faults |
-| `doc/` | the design review table, the design notes, the crossing tables and the layout pictures |
+| `tests/` | tests of the project's own scripts, the model and the logic, and the planted faults |
+| `doc/` | the datasheet, the model's guide, the design review table, the design notes, the crossing tables and the pictures |
 
 The logic acts in the whole-macro benches through ngspice's d_cosim, which runs
 `rtl/rail_select.sv` in Icarus, because the kit's transistor flip-flops need a far finer time

@@ -560,3 +560,170 @@ with charge set. No switch closed with the coil above its rail by more than 7.8 
 (`antiphase_worst_mv`), and none by more than the 40 mV of the turn-on row
 (`antiphase_wide_closings` = 0). The watch and charge sequence comes from a copy of the run folder
 with those nets added to `save`.
+
+## Rail 1 starved while rail 5 was out of reach
+
+The round robin of `rail_select` took its next rail from watch (design review R17). With rail 5
+below its tap and the coil peaking below it, each round loaded rail 5 with charge set, the
+watchdog moved watch on to rail 1 with charge low two coil periods later, and the next load
+searched from rail 2 onward. Rail 1 was never chosen. A watch of 00000 also stayed at 00000,
+because the watchdog's rotation of no rail is still no rail, and it left only at the next load.
+The logic bench shows both on the old logic (`tclsh benches/logic/run.tcl` on a copy of the
+project with the previous `rtl/rail_select.sv`, real-number model on the design-target
+parameters, no corner). With the coil peaking at 0.293 V and rail 5 held at 0.315 V, rails 1 to
+5 closed 0, 6, 6, 7 and 0 times in 40 coil cycles. An upset to 00000 during a coil dropout was
+still there 8 clocks later, an upset to 11111 closed all five switches at the next crossing, and
+the bench counted 24 failures.
+
+`rail_select` now keeps a served register, which holds the last rail whose turn ended with
+charge set. A turn ends at a fall of fire or at the watchdog, so a rail that the coil cannot
+reach passes its turn on. The next load takes the first low rail after the served one. Turns
+that the watchdog gives with charge low do not count, and a long dropout leaves the round where
+it was. Reset sets served to rail 5, so that the first round after reset starts at rail 1,
+which reset leaves watched with charge low. A watch that is not one-hot goes back to rail 1
+with charge low at the next clock edge, and served keeps its rail, so the upset rail gets its
+turn again. The same run on the new logic closes rails 1 to 5 5, 4, 4, 4 and 0 times, every
+upset returns in one clock, and the bench prints `failures = 0` and `checked_cycles = 117`, the
+same at `+step_ns=0.5`. The 39 cases of `tests/logic/rail_select_cases.sv` pass on the source
+and on the gate netlist (`tclsh tests/run.tcl`), and 30 of them fail on the old logic.
+
+Note that the first load after reset now takes rail 1, not rail 2, so whole-macro runs serve the
+rails in another order than before. `signoff sim signoff/rectifier.toml regulate --corner tt`
+with the new logic through d_cosim (core extracted) reads the lowest rail against its tap at
+-13.98 mV, the highest at 27.49 mV, 168.65 uW and 5 rails of 5 in window. `signoff sim
+signoff/rectifier.toml antiphase --corner tt` with the new logic closes rail 1 first after the
+EMF returns (gate midpoint at 85.91 us, 7.62 mV), then rails 2 to 5. It gives 10 closings, none
+wider than 40 mV, and `antiphase_worst_mv` = 7.62. The table of the antiphase run above came from
+the old logic, which took rail 2 first.
+
+## Asynchronous logic inputs left out of the timing checks
+
+The first constraints of `rail_select` bounded FIRE and RST_N with `set_max_delay` alone and
+gave them no input delay. OpenSTA timed both bounds, but its `check_setup` reported the two
+ports as missing an input delay and the D pin of the synchroniser's first stage as an
+unconstrained endpoint (`flow/timing.tcl` at slow, on the layout that the flow of
+`flow/config.mk` routed, with its extracted parasitics). A path that the timer leaves out reads as
+no violation, so `flow/flow.tcl` fails whenever that report is not empty. Both ports now have a
+zero input delay, which only gives their paths a start, and the bound is set with
+`-ignore_clock_latency`, so that it covers the path from the port to each register and leaves
+the clock tree out. The check report is now empty at both corners. The bound is met with
+3.68 ns to spare on RST_N at slow and 4.81 ns on FIRE at fast (`signoff sim` of the `flow`
+bench, no corner).
+
+## Block parameters of the real-number model
+
+`model/parameters.tcl` takes the model's parameters from six decks of single blocks. Each is
+written from a template in `model/blocks/` under the run's own header and cells, and they run one
+after another on one thread. The coil and rail comparators and the switch driver are simulated
+from their extracted layouts, and the reference, string, switch, muxes, StrongARM and shifters
+from their schematics. Each comparator reads its inputs through the real rail and tap muxes, and
+its output carries the stage that follows it. An extracted driver takes 29 fF on FIRE and 26 fF
+on STOP (charge over a 3.3 V step at tt), so FIRE carries five of them, the level-down shifter
+and 80 fF of wire (225 fF besides the shifter), and STOP carries 210 fF. `cmsweep` and
+`railtrip` load the same outputs with 30 and 80 fF. With the heavier loads the coil comparator
+fires 2.0 ns later at 1.66 V and 0.55 V/us (3.92 against 1.89 ns), and rail 1 trips 0.3 mV
+further at 0.2 V/us (9.38 against 9.09 mV), both at tt (copies of the decks run with
+`ngspice -b`).
+
+The rail trip is not linear in the ramp slope. Each ramp starts 60 mV below its tap, as in
+`railtrip`. At tt the line through the trips at 0.1 and 0.3 V/us puts rail 1 at 10.20 mV for
+0.2 V/us, while a run at 0.2 V/us trips at 9.38 mV, and the line reads 0.8 to 0.9 mV high on
+every rail. The model therefore opens a switch slightly late at the expected rail slope.
+
+Each deck keeps the integration controls of the bench that it follows (`refstep` at 50 ns,
+`cmsweep` and `railtrip` at 2 ns, `drvdelay` at 0.1 ns, `offset` with gear at 20 ns), and
+`--step-scale 0.5` halves every maximum step. The table gives the largest change of each record
+at the halved step (`signoff sim CONFIG parameters --corner C` on a copy of
+`signoff/rectifier.toml` with a `parameters` bench, with and without that option). The taps and
+the on-resistance did not change at the printed resolution (10 uV and 0.1 mOhm).
+
+| Corner | Coil residual, ns | Rail offset, mV | Rail lateness, ns | Driver, ns | StrongARM offset, mV | StrongARM delay, ns | CPU, s | CPU at half step, s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.04 | 0.001 | 0.025 | 0.004 | 0.005 | 0.001 | 77.8 | 131.8 |
+| slow | 0.07 | 0.003 | 0.029 | 0.005 | 0.005 | 0.001 | 79.1 | 131.8 |
+| fast | 0.02 | 0.006 | 0.051 | 0.005 | 0.006 | 0.005 | 80.0 | 116.8 |
+
+At tt the taps take 8.2 s of CPU, the on-resistance 0.5 s, the coil comparator's grid 14.6 s,
+the rail comparator 21.1 s, the driver 18.7 s and the StrongARM 14.7 s.
+
+## StrongARM offset at the default tolerance
+
+The first StrongARM deck ramped the rail by 1 mV a clock period, as `offset` does, and at fast
+its offset moved by one period (0.99 mV) when the step was halved. A ramp of 0.25 mV a period
+did not settle it. At ngspice's default reltol of 1e-3 the offset read -3.00, -2.26, -2.51 and
+-2.27 mV at maximum steps of 20, 10, 5 and 2.5 ns (fast, copies of the deck run with
+`ngspice -b`), because the decisions near the threshold rest on differences that the default
+tolerance does not resolve. At 1e-4 it reads -1.256, -1.262 and -1.265 mV at 20, 10 and 5 ns,
+and -1.263 mV at 1e-5 and 10 ns. The StrongARM deck now runs at 1e-4, for 15 s of CPU in place
+of 5 s. The comparator and driver decks moved by under 0.08 ns and 0.01 mV at 1e-4, so they stay
+at the default.
+
+`benches/offset.sp` also runs at the default. A copy of it with mismatch off at tt reads
+-2.45 mV at the default and -0.46 mV at 1e-4 (`ngspice -b` under the tt header), so the
+systematic part that it reads depends on the tolerance as well.
+
+## Rail comparator caught late on a short ramp
+
+The first cut of the model took the rail comparator as a trip point with a lateness proportional
+to the rail's slope, fitted from ramps that start 60 mV below the tap. On the regulation case at
+tt it kept every rail within 13 mV of its tap, while the transistors reached 23 to 27 mV (`low_k`
+and `high_k` of `regulate` against the model's records, parameters of the tt block runs). A copy
+of the `regulate` run folder that also wrote STOP, FIRE and the switch gates (`ngspice -b` at tt)
+showed where the difference comes from. In the last five cycles each visit starts only 0 to 12 mV
+below the tap, and the rail stands 15 to 21 mV above its tap when GN falls through VDDA/2. A visit
+that starts 1.4 mV below the tap at 0.14 V/us trips 100 ns after the crossing, against 61 ns on
+the long ramp.
+
+The slope term of the front end needs time to build up. Copies of the rail comparator's block
+deck at tt, at 0.2 V/us with a ramp that carries on to 60 mV above the tap, gave these trips for
+rail 1.
+
+| Ramp start below the tap, mV | Trip, rail minus tap, mV |
+|---|---|
+| 60 | 9.8 |
+| 15 | 17.7 |
+| 8 | 19.5 |
+
+The model's comparators now predict from a slope that builds up through a first-order lag, and
+the block runs add a ramp that starts 10 mV below the tap at 0.2 V/us. `model/parameters.tcl`
+fits the lag that gives that trip with the model's own equation, for each rail, and writes the
+mean. With the design's prediction time of 60 ns the fit gives 154 ns at tt, 200 ns at slow and
+91 ns at fast, with the five rails spread by up to 20 ns. The model's rails now reach 16 to 19 mV above
+their taps, and the largest difference of a rail's mean from the transistors went from 8.0 to
+6.6 mV at tt (`signoff sim` of `agreement` at tt on a copy of `signoff/rectifier.toml`).
+
+## Time step of the model
+
+The model integrates at a fixed step, and each comparator places its crossing between two steps
+by linear interpolation. The regulation case at tt (parameters of the tt block runs, `vvp` of
+`benches/model_run.sv` with `+start=below_taps +cycles=12`) moved no rail mean by more than
+0.15 mV from a 2 ns step down to 0.5 ns, and the rise from VMID (`+start=vmid +cycles=120`) gave
+18 cycles at both 4 and 2 ns, with efficiencies of 92.22 and 92.10 %.
+
+| Case | Step, ns | Rail means, mV | Rise, cycles | Efficiency, % | CPU, s |
+|---|---|---|---|---|---|
+| regulation | 2 | 75.62, 139.16, 202.00, 264.35, 325.90 | | | 5.4 |
+| regulation | 1 | 75.75, 139.21, 201.91, 264.37, 326.04 | | | 9.6 |
+| regulation | 0.5 | 75.86, 139.18, 202.04, 264.32, 326.10 | | | 22.3 |
+| rise | 4 | | 18 | 92.22 | 23.9 |
+| rise | 2 | | 18 | 92.10 | 47.1 |
+
+`agreement` runs the regulation case at 1 ns and `model` runs the rise at 4 ns. The CPU times
+were taken while other simulations shared the machine.
+
+The first cut of the model spent most of its time in table lookups. Icarus evaluated the on-
+resistance and the comparators' lateness tables on every step, through automatic functions,
+which made a 120-cycle run take about 80 s. Each block now reads its table again only when its
+input has moved (0.5 mV of rail, 0.01 V/us of slope), and one process steps every block in order.
+
+## StrongARM offset bench at a tighter tolerance
+
+The block run of the model's StrongARM showed that its offset depends on the solver's relative
+tolerance, and `offset` ran at the default of 1e-3. Run with reltol = 1e-4 on every sample (a copy
+of `signoff/rectifier.toml` with `[spice] options = "reltol=1e-4"`, `signoff sim ... offset
+--corner tt --samples 30`), the 30 samples moved from a mean of -2.66 mV and a sigma of 3.32 mV
+to a mean of -0.72 mV and a sigma of 3.18 mV. The sigma row held at both settings, but the
+systematic part read earlier was an artefact of the tolerance. `benches/offset.sp` now sets
+reltol = 1e-4 itself, for about 11 s of CPU a sample against 10 s. With it, `signoff sim
+signoff/rectifier.toml offset --corner C --samples 30` gives a sigma of 3.18, 3.14 and 3.20 mV
+at tt, slow and fast.
