@@ -9,10 +9,9 @@ set_input_transition 2.0 [get_ports {clk rst_n}]
 
 # Comparator decisions
 # LOW changes once after each rising CLK, when a StrongARM latch resolves and its level-down
-# settles. From CLK to LOW, in a schematic simulation with the clock shifter and 10 fF on LOW,
-# a decision took 4.7 ns at fast with 100 mV of overdrive and 7.8 ns at slow with 1 mV. The
-# minimum sits below the fastest, and the maximum leaves room for a latch that resolves slowly
-# from a near balance.
+# settles. The model's block run of the latch at 10 mV of overdrive takes 5.8 ns from CLK to
+# LOW at fast and 7.6 ns at slow. The minimum sits below the fastest, and the maximum leaves
+# room for a latch that resolves slowly from a near balance.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports {low[*] fire}]
 set_input_delay -clock clk -min 4.0 [get_ports {low[*]}]
 set_input_delay -clock clk -max 100.0 [get_ports {low[*]}]
@@ -22,7 +21,8 @@ set_input_delay -clock clk -max 100.0 [get_ports {low[*]}]
 # and a bound on the wire takes the place of the setup and recovery checks. FIRE enters a
 # synchroniser, so the bound keeps the first stage's resolution time close to a whole period.
 # RST_N is released with no synchroniser. A release next to a clock edge can leave some
-# registers one clock behind the others, which the state machine tolerates.
+# registers one clock behind the others. Watch and charge load only at a fall of fire or at
+# the watchdog, long after a release, and a watch that is not one-hot recovers at the next edge.
 set_input_delay -clock clk 0.0 [get_ports {fire rst_n}]
 set_max_delay -ignore_clock_latency 5.0 -from [get_ports {fire rst_n}]
 set_false_path -hold -from [get_ports {fire rst_n}]
