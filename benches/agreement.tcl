@@ -2,6 +2,7 @@
 
 set root [pwd]
 source [file join $root model model.tcl]
+source [file join $root model parameters.tcl]
 
 # Fail the bench with a message on stderr
 proc fail {message} {
@@ -73,20 +74,11 @@ proc write_regulation_deck {deck} {
 proc simulate {deck log temperature} {
     global folder
     set status [catch {exec sh -c "cd '$folder' && ngspice -b '$deck' >'$log' 2>&1"} message]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal|FATAL)\M.*$} {(?n)^.*Timestep too small.*$}
-                     {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*measure.*failed.*$}} {
-        if {[regexp $pattern $text line]} {
-            fail "ngspice reported '[string trim $line]' in $log"
-        }
+    if {[catch {parameters::check_log $log $temperature} problem]} {
+        fail $problem
     }
     if {$status} {
         fail "ngspice failed on $deck: $message; see $log"
-    }
-    if {![regexp {Doing analysis at TEMP = ([-0-9.]+)} $text -> used] || abs($used - $temperature) > 0.01} {
-        fail "$log: the simulation did not run at $temperature C"
     }
 }
 
@@ -114,9 +106,10 @@ set names {}
 for {set rail 1} {$rail <= 5} {incr rail} {
     lappend names rail_mean${rail}_mv
 }
-if {[catch {records::figures_from_log $log $names} transistor_means]} {
-    fail $transistor_means
+if {[catch {parameters::read_measures $log $names} measures]} {
+    fail $measures
 }
+set transistor_means [lmap name $names {dict get $measures $name}]
 
 # Compare the rail means
 for {set rail 1} {$rail <= 5} {incr rail} {

@@ -574,7 +574,7 @@ proc parameters::check_log {path temperature} {
     set text [read $channel]
     close $channel
     foreach pattern {
-        {(?n)^\s*(Error|ERROR|Fatal)\M.*$} {(?n)^.*[Tt]imestep too small.*$}
+        {(?n)^\s*(Error|ERROR|Fatal|FATAL)\M.*$} {(?n)^.*[Tt]imestep too small.*$}
         {(?n)^.*simulation\(s\) aborted.*$} {(?n)^.*failed!.*$}
     } {
         if {[regexp $pattern $text line]} {

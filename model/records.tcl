@@ -135,27 +135,3 @@ proc records::largest_difference {first_means second_means} {
     }
     return $largest
 }
-
-# Take named figures from a simulator's log, each printed as "name = number"
-proc records::figures_from_log {path names} {
-    if {![file exists $path]} {
-        error "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set values {}
-    foreach name $names {
-        set pattern "(?n)^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$"
-        set found [regexp -all -inline $pattern $text]
-        if {[llength $found] == 0} {
-            error "$path has no figure $name"
-        }
-        set value [lindex $found end]
-        if {![string is double -strict $value]} {
-            error "$path: figure $name is '$value', not a number"
-        }
-        lappend values $value
-    }
-    return $values
-}

@@ -40,15 +40,6 @@ check_near "difference: a larger negative difference on rail 4 wins" \
     [records::largest_difference {70 130 200 250 330} {71 137 199 259 330}] 9.0 1e-9
 check_error "difference: four means fail" {records::largest_difference {1 2 3 4} {1 2 3 4 5}} "*five rail means*"
 
-# Take figures from a simulator's log
-set figures [records::figures_from_log [file join $cases regulation.log] {rail_mean1_mv rail_mean5_mv}]
-check "log: rail means 1 and 5 read" {$figures eq {70.125 333.25}}
-check_error "log: a missing figure fails" \
-    {records::figures_from_log [file join $cases regulation.log] {rail_mean7_mv}} "*has no figure rail_mean7_mv*"
-check_error "log: a garbled figure fails" \
-    {records::figures_from_log [file join $cases regulation.log] {rail_mean6_mv}} "*not a number*"
-check_error "log: a missing log fails" {records::figures_from_log [file join $cases none.log] {x}} "*no log*"
-
 # Refuse records that are short, garbled, out of order, empty or missing
 check_error "records: a short line fails" {records::read_file [file join $cases short_line.txt]} "*expected 18 fields*"
 check_error "records: a word in place of a number fails" {records::read_file [file join $cases not_a_number.txt]} "*not a number*"

@@ -183,12 +183,13 @@ CHARGE low at the next clock edge.
 | Worst hold slack, slow and fast, 5 % derate, ns | 0 or more | 0.208 | flow | logic |
 
 The flow places and routes `rail_select` with sky130_fd_sc_hd cells by the kit's stock OpenROAD
-flow (`flow/flow.tcl`) on a 60 × 60 um die, with 133 logic cells of 1385 um2. It is timed on the
-routed layout with extracted parasitics, at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C, which
-bound the logic rail and temperature range. The setup figure is set by the 5 ns bound on the
-asynchronous RST_N and FIRE into their first registers, and the clocked paths have 46 ns to
-spare. Both corners use the platform's single set of extraction rules, and the fast library is
-at 1.95 V, because the kit has none at 1.98 V.
+flow (`flow/flow.tcl`) on a 60 × 60 um die, with 133 logic cells of 1385 um2 (the cell type
+report of `6_report.log` in the `flow` bench's run folder). It is timed on the routed layout with
+extracted parasitics, at ss, 1.60 V, -40 C and at ff, 1.95 V, -40 C, which bound the logic rail
+and temperature range. The setup figure is set by the 5 ns bound on the asynchronous RST_N and
+FIRE into their first registers, and the clocked paths have 46 ns to spare
+(`timing_setup_slow.rpt` of the same run). Both corners use the platform's single set of
+extraction rules, and the fast library is at 1.95 V, because the kit has none at 1.98 V.
 
 ## Layout
 

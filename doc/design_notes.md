@@ -690,7 +690,10 @@ fits the lag that gives that trip with the model's own equation, for each rail, 
 mean. With the design's prediction time of 60 ns the fit gives 154 ns at tt, 200 ns at slow and
 91 ns at fast, with the five rails spread by up to 20 ns. The model's rails now reach 16 to 19 mV above
 their taps, and the largest difference of a rail's mean from the transistors went from 8.0 to
-6.6 mV at tt (`signoff sim` of `agreement` at tt on a copy of `signoff/rectifier.toml`).
+6.6 mV at tt (`signoff sim` of `agreement` at tt on a copy of `signoff/rectifier.toml`). With
+every maximum step halved (`tclsh model/parameters.tcl FILE --step-scale 0.5` as a bench of a
+copy of the configuration, tt) the late-start trips moved by under 0.006 mV and the fitted lag
+from 154.4 to 154.3 ns.
 
 ## Time step of the model
 
@@ -726,4 +729,16 @@ to a mean of -0.72 mV and a sigma of 3.18 mV. The sigma row held at both setting
 systematic part read earlier was an artefact of the tolerance. `benches/offset.sp` now sets
 reltol = 1e-4 itself, for about 11 s of CPU a sample against 10 s. With it, `signoff sim
 signoff/rectifier.toml offset --corner C --samples 30` gives a sigma of 3.18, 3.14 and 3.20 mV
-at tt, slow and fast.
+at tt, slow and fast. A copy of the deck with its step halved from 20 to 10 ns gave 3.18 mV at tt
+again (3.183154 against 3.183153 mV).
+
+## Circuit fault that stopped the model bench
+
+The first run of the planted fault `swapped_strongarm_inputs` did not count as caught. With the
+latch's LOW inverted the model served no rail, so no energy left the coil and the efficiency
+had no value, and `benches/model.tcl` exited with that error before it printed `rise_cycles`
+(`signoff run signoff/rectifier.toml`, faults). signoff then saw no value for `model_rise` rather
+than a failing one. The bench now prints `rise_cycles` first, and gives no efficiency when no
+energy left the coil, so that row alone gets no value and fails in a normal run. With the patch
+applied to a copy, `signoff sim ... model --corner tt` read 121 cycles (limit 100), and the next
+sign-off run counted the fault as caught.
