@@ -115,9 +115,8 @@ block's shortest bench at the crossing corners and rewrites `doc/crossings.md`. 
 long for CI. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
 `doc/model.md` tells how to run the real-number model on a parameter file.
 
-A whole `.ci/run` on a clean clone took 17 minutes on 8 cores and 105 minutes of CPU in all
-(measured with `/usr/bin/time` around `bash .ci/run`), so a 2-core machine needs about 55
-minutes. The regulation run is the longest single run, at about 10 minutes of CPU a corner on
+A whole `.ci/run` on a clean clone took 19 minutes on 8 cores and 116 minutes of CPU in all
+(measured with `/usr/bin/time` around `bash .ci/run`), so a 2-core machine needs about an hour. The regulation run is the longest single run, at about 10 minutes of CPU a corner on
 one thread. `agreement` runs the same deck again, because benches share no results, so it takes
 about 11 minutes of CPU a corner with its block runs and the model. The 30 mismatch samples of
 `turnmatch` take about 12 minutes of CPU together, and `model` about 1.5 minutes a corner.
