@@ -36,8 +36,10 @@ build/logic/rail_select_cosim.vvp: benches/rail_select_cosim.sv rtl/rail_select.
 	iverilog -g2012 -o $@ $^
 
 # Draw the layouts with the kit's device generators
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/drawing.tcl,$(wildcard layout/*.tcl)))
+
 .PHONY: layout
-layout: build/layout/slope_comparator.gds build/layout/switch_driver.gds
+layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
