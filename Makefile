@@ -6,7 +6,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists logic test regulate crossings antiphase flow plots clean
+.PHONY: all netlists logic test regulate crossings antiphase strongcoil flow plots pictures clean
 
 all: netlists logic layout
 
@@ -41,6 +41,9 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/drawin
 .PHONY: layout
 layout: $(LAYOUTS)
 
+# The stage places the leaves as they are drawn
+build/layout/power_stage.gds: $(filter-out build/layout/power_stage.gds,$(LAYOUTS))
+
 build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
 	rm -f $@
@@ -60,6 +63,14 @@ crossings: all
 flow:
 	tclsh flow/flow.tcl
 
+# Draw the layout pictures of the datasheet from the built GDS
+LAYOUT_PICTURES := $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+pictures: $(LAYOUT_PICTURES)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $* $< $@
+
 # Draw the datasheet's curves from the last signoff run of the rectifier (needs gnuplot)
 plots:
 	tclsh scripts/datasheet_plots.tcl build/signoff/rectifier/spec doc
@@ -67,6 +78,11 @@ plots:
 # Run the coil dropout case, too long for CI
 antiphase: all
 	signoff sim signoff/rectifier.toml antiphase --corner tt
+
+# Run the regulation bench at fast with the coil at its rated 1.3 V peak unloaded swing,
+# outside CI
+strongcoil: all
+	signoff sim signoff/rectifier.toml regulate --corner fast --at emf_peak=65m --out build/signoff/strongcoil
 
 # Build, run the project's tests, then sign off every configuration
 test: all

@@ -29,8 +29,8 @@ x1 vdda vddl 0 watch charge rst_n fire stop gn sel switch_driver
 * rail, where the threshold is highest
 .include include/thresholds.spice
 vcoil coil 0 1.830
-xswitch coil gn vr5 0 sky130_fd_pr__nfet_05v0_nvt w=2800 l=0.9 nf=280
-+ ad=406 as=408.9 pd=2881.2 ps=2901.78
+xswitch coil gn vr5 0 sky130_fd_pr__nfet_05v0_nvt w=3150 l=0.9 nf=36
++ ad=456.75 as=482.13 pd=3160.44 ps=3336.02
 cwire gn 0 50f
 
 * Load SEL with both mux gates and their wire

@@ -101,5 +101,13 @@ echo "rails_in_window = $&in_window"
 echo "quiescent_uw = $&quiescent_uw"
 echo "vdda_uw = $&vdda_uw"
 echo "vddl_uw = $&vddl_uw"
+
+* Write each rail minus its tap for the datasheet's curves
+foreach rail 1 2 3 4 5
+  let minus$rail = 1000 * (v(rail$rail) - v(xdut.tap$rail))
+end
+set wr_singlescale
+set wr_vecnames
+wrdata rails_minus_taps.txt minus1 minus2 minus3 minus4 minus5
 .endc
 .end

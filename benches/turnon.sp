@@ -97,6 +97,8 @@ foreach rail 1 2 3 4 5
   let gap = v(coil) - v(rail$rail)
   meas tran error_$rail find gap at=on_$rail
   let errors[$&index] = error_$rail
+  let shown = 1000 * error_$rail
+  echo rail_error{$rail}_mv = $&shown
 
 * Stop must be low when fire rises
   meas tran fire_$rail when v(fire)=$&half rise=1 from=$&begin to=$&finish

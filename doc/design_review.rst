@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan. They worked concrete cases through it step by step from the kit's model files and ran no
 simulation. A second reading of the plan added three cases (R7 to R9). The first cut was then
 read as built, its decks were rerun at finer time steps, and short single-block simulations
-checked the numbers of a further review, which gave R10 to R16. Each finding below is entered
+checked the numbers of a further review, which gave R10 to R16. A review of the drawn core,
+after the model and logic were built, reran its decks and read the extraction, which gave R18
+to R22. Each finding below is entered
 with its failing case, its severity, the fix as built, and the test or run that covers it. A
 run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise.
 
@@ -182,3 +184,69 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
      - ``logic`` (rows ``logic_failures`` and ``logic_cycles``): rail 5 out of reach with rail
        1 served, the first round after reset, and recovery from 00000, 00110 and 11111. Fault
        ``round_robin_slip`` must fail ``logic_failures``.
+   * - R18
+     - The drawn comparator's OUTA carried 21.1 fF of wiring, and its residual timing read
+       +36.8 ns at the ss, passives-low crossing, 3.2 ns inside the ±40 ns before mismatch.
+       Under mismatch, 30 samples spanned 20.1 to 46.8 ns there and -50.8 to -21.6 ns at the
+       ff, passives-high crossing.
+     - serious
+     - ``slope_comparator`` is drawn in columns with the Bazes pair as one cluster and the
+       channel nets sharing 8 tracks. OUTA carries 8.9 fF, over the 8 fF aimed at, because
+       about 4.4 fF of it lies inside M7, M9 and M14. The tail, the second stage and M13 were
+       resized, R1 was centred again (L = 94 um), and the followers, sinks and front-end
+       mirrors were enlarged at the same W/L. R1 and C1 stand in guard rings, the sinks are
+       interleaved with dummies, and every port is on an edge.
+     - ``cmsweep`` in ``signoff/slope_comparator.toml`` at five corners (row
+       ``residual_timing``: +23.5 and -23.3 ns at the crossings) and 30 samples at fast and
+       both crossings (row ``residual_timing_mismatch``, 14.4 to 36.8 ns at fast). Fault
+       ``swapped_follower_gates`` must fail LVS.
+   * - R19
+     - The drawn driver could not sit against its switch. GN left on metal 3 inside the
+       channel, the output pair was split between the rows, the MIM capacitors held the
+       switch's edge, and 6 mA GN edges came through 0.4 um ring rails from a supply label
+       95 um away.
+     - serious
+     - ``switch_driver`` has its output pair in one band along the top edge under a 2.0 um GN
+       strap with a via array, and its shared nets on straps from edge to edge, so that five
+       drivers and their switches join by abutment. Each series stack is one diffusion. The
+       cell is 2794.6 um2. The stage feeds VDDA to the driver row from both ends and VSS
+       through the plate over the comparators.
+     - ``drvdelay`` in ``signoff/switch_driver.toml`` (row ``gate_delay``), and
+       ``stagedelay`` in ``signoff/power_stage.toml`` (row ``stage_delay``), FIRE to each of
+       the five switches through the stage's own wiring.
+   * - R20
+     - The decks loaded GN, COIL, RAILSEL, TAPSEL, FIRE and STOP with fixed capacitors to VSS,
+       so no coupling between the stage's blocks was simulated. A femtofarad from a GN line
+       onto the rail comparator's DC input gives about 25 mV while STOP is being decided.
+     - serious
+     - ``rail_switch`` and ``analog_mux`` are drawn, and ``layout/power_stage.tcl`` places and
+       wires the stage with straight wires: SEL and GN stay two cell rows above the
+       comparators, and a VSS plate on metal 5 covers them. The estimated loads have left
+       ``spice/power_stage.spice``, and the whole-macro benches simulate the stage extracted
+       flat with its wiring.
+     - ``turnon``, ``turnmatch``, ``regulate``, ``safety``, ``powerup`` and ``agreement`` on
+       the extracted stage at every corner. ``mux_handover`` in ``signoff/analog_mux.toml``
+       (row ``handover_disturbance``), and fault ``swapped_mux_select``, which must fail LVS.
+   * - R21
+     - An off switch (GN at VSS, rail at 1.83 V) at fast leaked 55 nA with the coil's trough
+       at 0.3 V and 1.5 uA at 0.2 V, because the native device's gate sits at VSS. A closer
+       coil drains every rail.
+     - moderate
+     - The datasheet rates the unloaded coil swing at 1.3 V peak, below the largest swing at
+       which the mean leakage of an off switch stays under 1 % of its rail's 20 uA sink.
+     - ``offleak``: the mean leakage of rails 1 and 5 over a coil period against the unloaded
+       swing, at every corner (row ``off_leak_rated`` at 1.3 V). ``make strongcoil`` runs
+       ``regulate`` at fast with the coil at 1.3 V, outside CI.
+   * - R22
+     - The crossings never paired VDDA 3.6 V with VDDL 1.62 V, or 3.0 V with 1.98 V. The
+       switch is a native NMOS alone where the specification names a transmission gate, and
+       neither the datasheet nor this table said so. The datasheet lacked the rails over the
+       regulation run and the turn-on error against rail. The comparator's sinks were side by
+       side and its mirrors had no dummies.
+     - minor
+     - ``make crossings`` adds both supply crossings (sf, 0 C and fs, 70 C) with the benches
+       that hold the level shifters. The datasheet states the native switch, its reason (R14)
+       and its cost, and draws both curves. The comparator was redrawn (R18).
+     - ``turnon``, ``safety`` and ``powerup`` at both supply crossings in
+       ``doc/crossings.md``. ``make plots`` draws ``doc/regulate.png`` and ``doc/turnon.png``
+       from the sign-off run.

@@ -400,3 +400,123 @@ proc trunk_port {net index} {
     port_label $net metal3 [expr {$x - 0.25}] [expr {$trunk_y($net) - $half}] \
         [expr {$x + 0.25}] [expr {$trunk_y($net) + $half}] $index
 }
+
+# Stacks and shared diffusions
+#
+# A unit of orientation s is one diffusion whose gates stay apart. Its nets run
+# strip, gate, strip and so on from the left, and every strip is wired except
+# the nets listed in the global inner_nets. On the PMOS side only the two end
+# strips can be wired, jogged outward, because the via stacks of neighbouring
+# strips and gates would touch.
+set inner_nets {}
+
+proc wire_stack {side name nets supply} {
+    global unit poly_contact_offset diff_contact_offset jog inner_nets
+    lassign [dict get $unit($name) spec] type w l nf orient
+    lassign [dict get $unit($name) center] cx cy
+    set pitch [expr {$l + 2 * $diff_contact_offset}]
+    set first [expr {$cx - $nf * $pitch / 2.0}]
+    set sign [expr {$side eq "n" ? 1 : -1}]
+    set gate_y [expr {$cy + $sign * ($w / 2.0 + $poly_contact_offset($type))}]
+    for {set finger 0} {$finger < $nf} {incr finger} {
+        set net [lindex $nets [expr {2 * $finger + 1}]]
+        hook $side [expr {$first + ($finger + 0.5) * $pitch}] $gate_y $net $supply
+    }
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set net [lindex $nets [expr {2 * $strip}]]
+        if {$net in $inner_nets} {continue}
+        set offset 0
+        if {$side eq "p"} {
+            if {$strip != 0 && $strip != $nf} {error "$name: PMOS strip $strip cannot be wired"}
+            set offset [expr {$strip == 0 ? -$jog : $jog}]
+        }
+        hook $side [expr {$first + $strip * $pitch}] $cy $net $supply $offset
+    }
+}
+
+# The points where a unit's nets leave for the channel, as {net x} pairs, from
+# its centre x alone. Supply nets are left out.
+proc channel_points {side name nets supply cx} {
+    global unit diff_contact_offset jog inner_nets
+    lassign [dict get $unit($name) spec] type w l nf orient
+    set pitch [expr {$l + 2 * $diff_contact_offset}]
+    set points {}
+    if {$orient eq "s"} {
+        set first [expr {$cx - $nf * $pitch / 2.0}]
+        for {set index 0} {$index < [llength $nets]} {incr index} {
+            set net [lindex $nets $index]
+            if {$net eq $supply || $net in $inner_nets} {continue}
+            set x [expr {$first + $index * $pitch / 2.0}]
+            if {$side eq "p" && $index % 2 == 0} {
+                set x [expr {$index == 0 ? $x - $jog : $x + $jog}]
+            }
+            lappend points $net $x
+        }
+        return $points
+    }
+    if {$nf == 1} {
+        foreach net $nets dx [list [expr {-$pitch / 2.0}] 0 [expr {$pitch / 2.0}]] shift [list -$jog 0 $jog] {
+            if {$net eq $supply} {continue}
+            set x [expr {$cx + $dx + ($side eq "p" && $orient eq "n" ? $shift : 0)}]
+            lappend points $net $x
+        }
+        return $points
+    }
+    set first [expr {$cx - $nf * $pitch / 2.0}]
+    lassign $nets first_net gate_net second_net
+    if {$gate_net ne $supply} {lappend points $gate_net $first}
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set net [expr {$strip % 2 == 0 ? $first_net : $second_net}]
+        if {$net ne $supply} {lappend points $net [expr {$first + $strip * $pitch}]}
+    }
+    return $points
+}
+
+# Share channel tracks between nets whose spans do not overlap. Each entry of
+# spans is {net left right}, and each net takes the lowest track where it
+# fits, in order of its left end. Returns the tracks from the bottom, each a
+# list of nets.
+proc pack_tracks {spans {space 0.4}} {
+    set tracks {}
+    set ends {}
+    foreach entry [lsort -real -index 1 $spans] {
+        lassign $entry net left right
+        set placed 0
+        for {set track 0} {$track < [llength $tracks]} {incr track} {
+            if {$left >= [lindex $ends $track] + $space} {
+                lset tracks $track [concat [lindex $tracks $track] [list $net]]
+                lset ends $track $right
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend tracks [list $net]
+            lappend ends $right
+        }
+    }
+    return $tracks
+}
+
+# Draw a guard ring on one box, with contacts and metal 1 along its top and
+# bottom, the substrate ring widened as in draw_rings
+proc ring_box {side left bottom right top} {
+    if {$side eq "n"} {
+        foreach y [list $bottom $top] {
+            horizontal mvpsd $y [expr {$left - 0.205}] [expr {$right + 0.205}] 0.41
+        }
+        foreach x [list $left $right] {
+            vertical mvpsd $x $bottom $top 0.41
+        }
+        set_box $left $bottom $right $top
+        kit_draw sky130::mvsubconn_guard_draw
+    } else {
+        set_box $left $bottom $right $top
+        kit_draw sky130::mvnwell_draw
+    }
+    foreach y [list $bottom $top] {
+        set_box [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
+        kit_draw sky130::mcon_draw
+        horizontal m1 $y $left $right 0.4
+    }
+}

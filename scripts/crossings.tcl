@@ -16,11 +16,32 @@ set crossings {
     fast_passive  {process ff vdd 3.6 temp 70 res high vlogic 1.98 about "ff, 3.6 V, 70 C, resistors and capacitors high"}
     sf            {process sf vdd 3.3 temp 27 res "" vlogic 1.8 about "sf, 3.3 V, 27 C"}
     fs            {process fs vdd 3.3 temp 27 res "" vlogic 1.8 about "fs, 3.3 V, 27 C"}
+    shifter_high  {process sf vdd 3.6 temp 0  res "" vlogic 1.62 about "sf, VDDA 3.6 V, VDDL 1.62 V, 0 C"}
+    shifter_low   {process fs vdd 3.0 temp 70 res "" vlogic 1.98 about "fs, VDDA 3.0 V, VDDL 1.98 V, 70 C"}
 }
 
-# Shortest bench of each block, and the comparators' benches for the skewed corners
+# Shortest bench of each block, the comparators' benches for the skewed corners, and the
+# benches of the level shifters for the supply crossings
 set block_benches {refstep stability startup offset cmsweep railtrip turnon safety powerup}
 set skew_benches {offset cmsweep railtrip turnon}
+set shifter_benches {turnon safety powerup}
+proc benches_of {name} {
+    global block_benches skew_benches shifter_benches
+    if {$name in {sf fs}} {
+        return $skew_benches
+    }
+    if {[string match shifter_* $name]} {
+        return $shifter_benches
+    }
+    return $block_benches
+}
+
+# Slope comparator under mismatch at both passives crossings, which a sign-off run does not
+# sample
+set sampled {
+    slow_passive {config signoff/slope_comparator.toml bench cmsweep samples 30}
+    fast_passive {config signoff/slope_comparator.toml bench cmsweep samples 30}
+}
 
 # Write one configuration a crossing, so that each has its own run folders
 file mkdir $work
@@ -40,11 +61,16 @@ foreach {name corner} $crossings {
     set channel [open $config w]
     puts -nonewline $channel $text
     close $channel
-    set benches [expr {$name in {sf fs} ? $skew_benches : $block_benches}]
-    foreach bench $benches {
+    foreach bench [benches_of $name] {
         if {![llength $only] || $bench in $only} {
-            lappend runs [list $name $bench $config]
+            lappend runs [list $name $bench $config {}]
         }
+    }
+}
+foreach {name run} $sampled {
+    if {![llength $only] || "mismatch" in $only} {
+        lappend runs [list $name [dict get $run bench] [dict get $run config] \
+            [list --samples [dict get $run samples] --out build/signoff/cross_mismatch_$name]]
     }
 }
 
@@ -67,9 +93,10 @@ proc start_next {} {
         return
     }
     set pending [lassign $pending run]
-    lassign $run name bench config
-    set log [open [file join $work $name.$bench.log] w]
-    set pipe [open [list | signoff sim $config $bench --corner $name 2>@1] r]
+    lassign $run name bench config options
+    set suffix [expr {[llength $options] ? ".mismatch" : ""}]
+    set log [open [file join $work $name.$bench$suffix.log] w]
+    set pipe [open [list | signoff sim $config $bench --corner $name -j 1 {*}$options 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list finish $pipe $log $name $bench]
     incr running
@@ -113,8 +140,7 @@ append document "table for the last run of each bench. A bench that did not fini
 foreach {name corner} $crossings {
     append document "## [string map {_ " "} $name] ([dict get $corner about])\n\n"
     append document "| Bench | Row | Limit | Worst | Unit | Status |\n|---|---|---|---|---|---|\n"
-    set benches [expr {$name in {sf fs} ? $skew_benches : $block_benches}]
-    foreach bench $benches {
+    foreach bench [benches_of $name] {
         set table [file join build signoff cross_$name.sim.$bench spec table.md]
         set rows 0
         if {[file exists $table]} {
@@ -135,6 +161,31 @@ foreach {name corner} $crossings {
     }
     append document "\n"
 }
+append document "## Slope comparator under mismatch\n\n"
+append document "The residual timing of `signoff/slope_comparator.toml` (extracted) with 30 fixed-seed mismatch\n"
+append document "samples at each passives crossing, from `signoff sim signoff/slope_comparator.toml cmsweep\n"
+append document "--corner CORNER --samples 30`.\n\n"
+append document "| Crossing | Row | Limit | Worst | Unit | Status |\n|---|---|---|---|---|---|\n"
+foreach {name run} $sampled {
+    set table [file join build signoff cross_mismatch_$name spec table.md]
+    set rows 0
+    if {[file exists $table]} {
+        set channel [open $table]
+        foreach line [lrange [split [read $channel] \n] 2 end] {
+            set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+            if {[llength $cells] >= 8} {
+                lassign $cells row limit worst unit where least greatest status
+                append document "| [string map {_ " "} $name] | $row | $limit | $worst | $unit | $status |\n"
+                incr rows
+            }
+        }
+        close $channel
+    }
+    if {$rows == 0} {
+        append document "| [string map {_ " "} $name] | | | | | no table: see build/crossings/$name.cmsweep.mismatch.log |\n"
+    }
+}
+append document "\n"
 set channel [open $output w]
 puts -nonewline $channel $document
 close $channel

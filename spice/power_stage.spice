@@ -28,15 +28,4 @@ xmuxtap VSS SEL1 SEL2 SEL3 SEL4 SEL5
 xcoilcmp VDDA VSS COIL RAILSEL FIRE slope_comparator
 xrailcmp VDDA VSS RAILSEL TAPSEL STOP slope_comparator
 
-* Estimated wire loads until the stage is drawn
-cw_coil COIL VSS 200f
-cw_railsel RAILSEL VSS 60f
-cw_tapsel TAPSEL VSS 60f
-cw_fire FIRE VSS 80f
-cw_stop STOP VSS 80f
-cw_gn1 GN1 VSS 50f
-cw_gn2 GN2 VSS 50f
-cw_gn3 GN3 VSS 50f
-cw_gn4 GN4 VSS 50f
-cw_gn5 GN5 VSS 50f
 .ends power_stage

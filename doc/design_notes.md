@@ -742,3 +742,145 @@ than a failing one. The bench now prints `rise_cycles` first, and gives no effic
 energy left the coil, so that row alone gets no value and fails in a normal run. With the patch
 applied to a copy, `signoff sim ... model --corner tt` read 121 cycles (limit 100), and the next
 sign-off run counted the fault as caught.
+
+## Slope comparator drawn as columns
+
+The first drawn comparator ran every net on its own track of one 21-track channel, which left
+OUTA with 21.1 fF, mostly in two 21 um metal 4 drops beside DCS and PS. The cell is now drawn in
+columns, each facing its own PMOS and NMOS groups across the channel, and the channel nets share
+8 tracks where their spans do not overlap. In the Bazes cluster the PMOS pair sits over the
+native pair. OUTA was cut step by step, reading the extracted netlist after each step (`signoff
+extract signoff/slope_comparator.toml slope_comparator`).
+
+| Step | OUTA, fF |
+|---|---|
+| First drawing in columns | 16.7 |
+| M7 drains facing each other, OUTA on the lowest track | 12.9 |
+| Units set against the channel edge of their row | 11.9 |
+| One free track beside OUTA | 11.2 |
+| NS below the native row, one M7 drop | 10.4 |
+| M7 as one unit of two fingers | 9.9 |
+| New M10, M11 and M14 sizes | 9.4 |
+| Two free tracks above OUTA, 0.3 um trunk | 8.9 |
+
+The aim was under 8 fF. About 4.4 fF of what is left lies inside M7, M9 and M14 themselves (an
+8/2 PMOS and a 3/6 native device extracted alone), so routing cannot reach it. Getting under
+8 fF needs the native pair drawn as mirrored halves, which the shared unit procedures do not
+offer, or M11 and M14 at 0.42/2 for about 1.9 uA more at tt.
+
+Two slips of the new script were caught at once. LVS of its first GDS reported "port AC lacks 1
+nfet_05v0_nvt gate": the kit's MIM cell brings its bottom plate up to metal 4 in a via column
+along one side, and the AC strap crossed it, so C1 is now flipped. A fixed jog between the two
+M7 drains assumed a 2.595 um unit where the units are 2.945 um wide and cut off a PS contact.
+M7 is now one unit of two fingers, which needs no jog.
+
+## Residual timing spread of the drawn comparator
+
+After the redraw, centring R1 alone left the two passives crossings at ±27.8 ns, beyond the
+±25 ns that 15 ns of margin needs. The spread has three parts: the prediction time k·R·C moves
+1.9 times between the crossings, the self-biased current 2.6 times from ss to ff, and OUTA, which
+rests on NS and so on the input common mode, swings 0.67 V at 1.45 V against 0.28 V at 1.95 V.
+A larger tail, longer followers, shorter pairs or a wider sink each moved the centred spread by
+about a nanosecond at most. A narrower NMOS tail (M10 2.5/4), a shorter second-stage pair (M11
+and M14 0.42/3) and a doubled M13 brought it to ±23.3 ns at about the same current (19.27 uA at
+tt). R1 at L = 94 um then gives +23.5 and -23.3 ns at slow_passive and fast_passive, and -5.1,
+-14.9 and +23.3 ns at tt, slow and fast (`signoff sim signoff/slope_comparator.toml cmsweep
+--corner C`, extracted). Halving the step moved no common-mode level by more than 0.21 ns.
+
+## Comparator offset under mismatch
+
+Under mismatch the drawn comparator failed its row at both passives crossings: 30 samples
+spanned 20.1 to 46.8 ns at slow_passive and -50.8 to -21.6 ns at fast_passive. A sensitivity run
+of the schematic, each device's gate shifted by its own one-sigma threshold mismatch, gave the
+shares of the spread: the PMOS pair 2.5 ns a device, the followers 1.9 ns, the N1 mirror 1.6 to
+2.3 ns, the sinks 1.5 ns, the native pair 1.0 ns and the Y mirror 0.9 ns. The followers (now
+1.5/12), sinks (1.5/13.5, as interleaved halves), N1 mirror (3/12) and the Y and Z mirrors were
+enlarged at the same W/L. The PMOS pair stays at 16/2, because 24/3 widened the centred spread by
+4 ns. The 30 samples now span 15.4 to 35.1 ns at slow_passive (sigma 4.17 ns), -31.7 to -10.2 ns
+at fast_passive (4.75 ns) and 14.4 to 36.8 ns at fast (4.64 ns), from `signoff sim
+signoff/slope_comparator.toml cmsweep --corner C --samples 30`. The row
+`residual_timing_mismatch` samples all three, and fast leaves the least margin, 3.2 ns. Halving
+the step moved no sample by more than 0.09 ns.
+
+## Switch driver redrawn beside its switch
+
+The first drawn driver could not sit against its switch: GN left on metal 3 inside the channel,
+the output pair was split between the rows, and the MIM capacitors held the edge where the
+switch should abut. The driver is now 96.0 x 29.11 um (2794.6 um2, 48.8 % of the old 5729 um2),
+with the output pair in one band along the top edge under a 2.0 um GN strap on metal 2 and 3,
+and VDDA on a 0.8 um strap from edge to edge. Every series stack is one diffusion, 24 nets share
+15 tracks, and each MIM capacitor sits over the shifter NMOS it belongs to. Its row reads 2.10,
+2.70 and 1.77 ns closing and 3.13, 3.09 and 3.26 ns opening at tt, slow and fast (`signoff run
+signoff/switch_driver.toml`), against 2.25, 2.86 and 1.92 ns closing for the old cell, and a
+0.05 ns step moved every figure by 0.009 ns or less.
+
+Three faults were met on the way. The first extraction put 10.5 fF between FIRE and STOP,
+whose edge-to-edge tracks lay side by side, so five drivers would have put about 52 fF between
+the two comparator outputs; VDDL now runs between them (0.25 fF). With the output NMOS folded to
+1 um fingers the band's ring ran past the cell edge, so close now rises at the last PMOS group
+boundary that leaves room. Two channels abutted failed m3.3cd, because the driver's GN strap and
+the switch's GN bus merge into metal 3 over 3 um wide, which needs 0.4 um of space; the strap's
+lower edge was raised by 0.05 um.
+
+## Rail switch too costly to simulate as 280 fingers
+
+The rail switch was first drawn as in its schematic, four rows of 70 fingers of 10 um, and it
+met its own row (2.55, 3.16 and 2.38 Ohm at tt, slow and fast with its straps, `signoff run
+signoff/rail_switch.toml`). Magic extracts each finger as a device, so five switches put 1400
+devices into the stage, and `turnon` at tt on the extracted stage took 313 s of CPU against 53 s
+with the stage from its schematics (`signoff sim signoff/rectifier.toml turnon --corner tt`).
+With the stage's other cells unchanged, a switch of 32 fingers of 87.5 um cut that to 179 s. The
+switch is now two blocks of 18 horizontal fingers of 87.5 um across the 96 um channel (W 3150
+um), with their gate contacts at both ends on metal 1 bars that drop on metal 2 risers to the GN
+bus. A poly finger of 87.5 um contacted at both ends delays its gate by well under 1 ns.
+
+Magic's resistance extraction joins each finger's source and drain at one point of its strip, so
+a wide finger reads more strap resistance than it has. At W 2800 um the drawn switch read 2.51
+Ohm at tt against 2.39 Ohm on its schematic, and at W 2975 um 2.52 Ohm against 2.25 Ohm. At W
+3150 um it reads 2.40, 2.91 and 2.25 Ohm at tt, slow and fast, inside the 2.5 Ohm that the
+efficiency budget gives at tt. The gate charge grows by 12.5 % with the width. The switch's metal
+3 bars stand 0.45 um above the GN bus, because the bus merges with the driver's strap into
+metal 3 over 3 um wide (m3.3cd in the stage's first DRC run).
+
+The current densities at 10 mA, taken as steady, against the kit's average-current limits at a
+junction temperature of 90 C (the technology LEF of the kit's standard cells): the COIL plate
+on metal 5 (34 um where it enters at one edge) carries 0.3 mA/um against 10.17 mA/um, and the
+RAIL bars on metal 4 (17 bars of 1.4 um) 0.42 mA/um against 6.8 mA/um. Every via array carries
+under a tenth of its cuts' limit (via1 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA a cut). GN
+carries 15.8 pC an edge with 6 mA peaks at fast, two edges a coil cycle, so about 0.13 mA rms.
+
+## Analog mux layout and its handover
+
+`layout/analog_mux.tcl` draws the five native channels as turned 2/0.9 units in one row at a
+3.5 um pitch inside one substrate ring, 19.52 x 5.28 um. The inputs and selects leave upward on
+metal 2, the output downward, and no SEL line reaches below the channels, so none runs beside
+OUT. Its first GDS gave no DRC error in either deck and matched the schematic. Extraction puts
+4.37 fF on OUT, 2.96 fF of it to VSS and at most 0.15 fF to any one SEL line
+(`signoff extract signoff/analog_mux.toml analog_mux`).
+
+The handover row first read 8.84, 8.73 and 9.06 mV at tt, slow and fast with 2 pF on each tap,
+and almost all of it is charge sharing rather than overlap: OUT still holds the old tap's level
+when the new channel closes, and its 60 fF load plus about 9 fF of its own share charge with the
+new tap (264 mV x 69 fF / 2.07 pF = 8.8 mV for the 5 to 1 handover). The old channel opens 8 to
+16 ns before the new one closes at every corner. The bench now puts the tap string's own 40 x
+40 um MIM capacitor on each tap, which reads 5.13, 5.08 and 5.87 mV (`signoff run
+signoff/analog_mux.toml`). Note that the rail comparator's DC input draws more charge than the
+bench's 60 fF: a run with the comparator's schematic as TAPSEL's load read 7.2 mV at tt.
+
+## Power stage assembled
+
+`layout/power_stage.tcl` places five channels side by side at the 96 um pitch, each a driver
+with its switch directly above it, the two muxes below the drivers and the two comparators at
+the bottom, and wires them with straight wires: metal 3 tracks in three channels (the top one
+for the rail sense lines, the upper one for SEL, WATCH, TAP and the sense lines, the lower one
+for FIRE, STOP, COIL, RAILSEL and TAPSEL) and metal 4 or 5 columns in a margin on each side. GN
+joins each driver to its switch by abutment, and the drivers' shared straps join from cell to
+cell. SEL stays in the upper channel, two cell rows away from the comparators' inputs, and a VSS
+plate on metal 5 covers both comparators. VDDA reaches the driver row from both ends (a metal 5
+bus above the switches) and VSS through the plate, because each driver's own 0.8 um strap is
+about 3.4 Ohm a channel. The first stage matched its schematic at once (`signoff run
+signoff/power_stage.toml --only drc,lvs`). Its first DRC run failed m3.2 at the left ends of
+the FIRE and STOP straps, whose via pads stood within 0.3 um of the VDDL, CHARGE and RST_N
+stubs running between them to the left edge, so FIRE and STOP now rise in a right-hand margin
+where the straps end. The metal 5 COIL column also ended in a sliver under 1.6 um wide, and it
+now runs 1.5 um past its via.
