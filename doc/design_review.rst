@@ -245,8 +245,11 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
        side and its mirrors had no dummies.
      - minor
      - ``make crossings`` adds both supply crossings (sf, 0 C and fs, 70 C) with the benches
-       that hold the level shifters. The datasheet states the native switch, its reason (R14)
-       and its cost, and draws both curves. The comparator was redrawn (R18).
+       that hold the level shifters. Each rail switch stays a native NMOS alone, because a PMOS
+       half's well on VDDA drains the rails when VDDA comes last (R14). It costs width (3150 um
+       for 2.4 Ohm at tt with its straps) and the gate charge that grows with it, and the
+       datasheet says so. The datasheet draws both curves, and the comparator was redrawn
+       (R18).
      - ``turnon``, ``safety`` and ``powerup`` at both supply crossings in
        ``doc/crossings.md``. ``make plots`` draws ``doc/regulate.png`` and ``doc/turnon.png``
        from the sign-off run.

@@ -740,9 +740,11 @@ proc parameters::main {arguments} {
         fail "$env(SIGNOFF_HEADER) does not turn mismatch off; the parameters are taken without mismatch"
     }
 
-    # One thread a run. The rail switch's 280 fingers need the hsa compatibility mode.
+    # Start ngspice as signoff starts its decks: one thread, the hsa compatibility mode for the
+    # switch's fingers, and no model parameter check. At ss the kit's thick-oxide NMOS bin of
+    # the comparator's 0.75/13.5 sinks gives a negative Pclm, which the check calls fatal.
     set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa"
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
 
     set common [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root]

@@ -49,41 +49,51 @@ than its sink takes, and the order above is a recommendation rather than a condi
 The datasheet (`doc/datasheet.md`) gives every figure with its corner, its bench and its view,
 from one run of `signoff run signoff/rectifier.toml`. The table below repeats the rows of the
 specification from that run. The corners are tt (3.3 V, 1.8 V, 27 C), slow (ss, 3.0 V, 1.62 V,
-0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low). "Core extracted"
-means that the comparators and switch drivers come from their extracted layouts and every other
-block from its xschem netlist, and "model" that the figure comes from the real-number model on
-parameters from block runs at the same corner. The margin is the distance from the worst corner
-to the nearer limit.
+0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, low). "Stage extracted"
+means that the power stage (both slope comparators, the five drivers and rail switches, both
+muxes and the wiring between them) is simulated from its extracted layout and the reference, tap
+string, StrongARMs and level shifters from their xschem netlists. "Model" means that the figure
+comes from the real-number model on parameters from block runs at the same corner. The last
+column gives the status as signoff's own table reads it: a row is "met on the schematic" while
+any cell of its bench is simulated from its schematic, and the cells that keep it there are the
+undrawn reference, tap string, StrongARMs and level shifters. The margin is the distance from
+the worst corner to the nearer limit.
 
-| Row | Limit | tt | slow | fast | Margin | Bench | View |
-|---|---|---|---|---|---|---|---|
-| Turn-on error, mV | ±40 | 3.9 | -1.6 | 10.5 | 29.5 | turnon | core extracted |
-| Offset sigma, mV (30 samples) | 6 | 3.18 | 3.14 | 3.20 | 2.80 | offset | schematic |
-| Reference step error, % | ±15 | -0.75 | 0.36 | -2.21 | 12.79 | refstep | schematic |
-| Lowest rail minus tap, mV | -60 to 100 | -14.0 | -16.6 | -17.1 | 42.9 | regulate | core extracted |
-| Highest rail minus tap, mV | -60 to 100 | 27.5 | 28.7 | 30.8 | 69.2 | regulate | core extracted |
-| Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | core extracted |
-| Reference start-up, us | 50 | 2.79 | 3.50 | 2.17 | 46.5 | startup | schematic |
-| Quiescent power, uW | 280 at tt | 168.7 | | | 111.3 | regulate | core extracted |
-| Model against transistors, rail means, mV | 20 | 6.58 | 6.24 | 9.04 | 11.0 | agreement | model |
-| Rise from VMID, coil cycles | 100 | 18 | 17 | 18 | 82 | model | model |
-| Efficiency, % (stretch) | 85 or more | 92.22 | 91.17 | 92.25 | 6.17 | model | model |
+| Row | Limit | tt | slow | fast | Margin | Bench | View | signoff reads |
+|---|---|---|---|---|---|---|---|---|
+| Turn-on error, mV | ±40 | {turnon_error:tt:1} | {turnon_error:slow:1} | {turnon_error:fast:1} | {margin:turnon_error:-40:40:1} | turnon | stage extracted | met on the schematic |
+| Offset sigma, mV (30 samples) | 6 | {offset_sigma:tt:2} | 3.14 | 3.20 | {margin:offset_sigma::6:2} | offset | schematic | met on the schematic |
+| Reference step error, % | ±15 | {reference_step:tt:2} | {reference_step:slow:2} | {reference_step:fast:2} | {margin:reference_step:-15:15:2} | refstep | schematic | met on the schematic |
+| Lowest rail minus tap, mV | -60 to 100 | {rail_low:tt:1} | {rail_low:slow:1} | {rail_low:fast:1} | {margin:rail_low:-60:100:1} | regulate | stage extracted | met on the schematic |
+| Highest rail minus tap, mV | -60 to 100 | {rail_high:tt:1} | {rail_high:slow:1} | {rail_high:fast:1} | {margin:rail_high:-60:100:1} | regulate | stage extracted | met on the schematic |
+| Rails in window (function) | 5 | {function:tt} | {function:slow} | {function:fast} | 0 | regulate | stage extracted | met on the schematic |
+| Reference start-up, us | 50 | {ref_startup:tt:2} | {ref_startup:slow:2} | {ref_startup:fast:2} | {margin:ref_startup::50:1} | startup | schematic | met on the schematic |
+| Quiescent power, uW | 280 at tt | {quiescent_power:tt:1} | | | {margin:quiescent_power::280:1} | regulate | stage extracted | met on the schematic |
+| Model against transistors, rail means, mV | 20 | {model_agreement:tt:2} | {model_agreement:slow:2} | {model_agreement:fast:2} | {margin:model_agreement::20:1} | agreement | model against stage extracted | met on the schematic |
+| Rise from VMID, coil cycles | 100 | {model_rise:tt} | {model_rise:slow} | {model_rise:fast} | {margin:model_rise::100:0} | model | model | met on the schematic |
+| Efficiency, % (stretch) | 85 or more | {efficiency:tt:2} | {efficiency:slow:2} | {efficiency:fast:2} | {margin:efficiency:85::2} | model | model | met on the schematic |
 
-The offset sigma came from `signoff sim signoff/rectifier.toml offset --corner tt --samples 30`
-(and `--corner slow`, `--corner fast`), run after the bench's tolerance was tightened, and a
-sign-off run samples mismatch at tt alone.
-The same run also holds the rows of the design review (safety, power-up, start current,
-mismatch of the turn-on and of the rail trip), the logic testbench, the reset test and the
-OpenROAD flow, all met, and the datasheet lists them. The drawn cells have configurations of
-their own, each of kind analog, with zero DRC errors in the kit's KLayout deck and in Magic's
-full rules and an LVS match (`signoff run signoff/slope_comparator.toml` and `signoff run
-signoff/switch_driver.toml`, both SIGNOFF PASS).
+The offset sigmas at slow and fast came from `signoff sim signoff/rectifier.toml offset
+--corner slow --samples 30` (and `--corner fast`) on the same StrongARM, because a sign-off run
+samples that row at tt alone. The same run also holds the rows of the design review (safety,
+power-up, start current, off-switch leakage at the rated coil swing, mismatch of the turn-on
+and of the rail trip), the logic testbench, the reset test and the OpenROAD flow, all met, and
+the datasheet lists them.
 
-![Drawn slope comparator](doc/slope_comparator_layout.png)
+The power stage and its four leaf cells are drawn, and each has a configuration of its own of
+kind analog, with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
+match and a row of its own at every corner: `signoff/slope_comparator.toml` (residual timing,
+nominal and under mismatch), `signoff/switch_driver.toml` (gate delay), `signoff/rail_switch.toml`
+(on-resistance with its straps), `signoff/analog_mux.toml` (tap disturbance at a handover) and
+`signoff/power_stage.toml` (delay from FIRE to each switch through the stage's wiring). All five
+end SIGNOFF PASS.
 
-![Drawn switch driver](doc/switch_driver_layout.png)
+![Power stage floorplan](doc/power_stage_layout.png)
 
-The pictures are made by `scripts/layout_png.py` from the GDS that `make layout` writes.
+The stage places five channels side by side, each a switch driver with its rail switch directly
+above it, the two muxes below the drivers and the two comparators at the bottom under a VSS
+plate. It is placed and wired by `layout/power_stage.tcl` with straight wires, and the pictures
+are made by `make pictures` (`scripts/layout_png.py`) from the GDS that `make layout` writes.
 
 Each block's shortest bench was also run once at the crossings that the operating ranges allow
 (`make crossings`, outside CI), and `doc/crossings.md` holds the tables of that run. Nothing of
@@ -110,9 +120,11 @@ Build everything from source (netlists, logic and layouts), run the project's te
     make test
 
 `signoff sim signoff/rectifier.toml BENCH --corner tt` runs one bench while you design. `make
-antiphase` runs the coil dropout case of the design review, and `make crossings` runs each
-block's shortest bench at the crossing corners and rewrites `doc/crossings.md`. Both are too
-long for CI. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
+antiphase` runs the coil dropout case of the design review, `make strongcoil` runs the
+regulation bench at fast with the coil at its rated 1.3 V swing, and `make crossings` runs each
+block's shortest bench at the crossing corners and rewrites `doc/crossings.md` (`tclsh
+scripts/crossings.tcl JOBS NAME ...` runs only the named benches or crossings). All three are
+too long for CI. `make pictures` redraws the layout pictures. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
 `doc/model.md` tells how to run the real-number model on a parameter file.
 
 A whole `.ci/run` on a clean clone took 19 minutes on 8 cores and 116 minutes of CPU in all
@@ -127,7 +139,7 @@ about 11 minutes of CPU a corner with its block runs and the model. The 30 misma
 |---|---|
 | `xschem/` | leaf cells, one schematic and symbol each |
 | `spice/` | hand-written levels above the leaf cells: `reference`, `power_stage`, `rectifier` |
-| `layout/` | Magic scripts that draw `slope_comparator` and `switch_driver` from the kit's devices |
+| `layout/` | Magic scripts that draw `slope_comparator`, `switch_driver`, `rail_switch` and `analog_mux` from the kit's devices, the script that places and wires them into `power_stage`, and their shared procedures |
 | `rtl/` | `rail_select`, the rail choice and its watchdog |
 | `model/` | the real-number SystemVerilog model, its block parameter runs and its records |
 | `flow/` | ORFS configuration, constraints and scripts that route `rail_select` and time it at slow and fast |

@@ -9,6 +9,16 @@ coil crosses the rail, firing early by its own delay, and a second one opens it 
 reaches its tap. Five StrongARM latches tell the rail-selection logic which rails are low, and
 the logic serves them in round-robin order.
 
+Each rail switch is a native NMOS (nfet_05v0_nvt, 3150/0.9 um) alone, where the specification
+names a transmission gate. A PMOS half would need its well on VDDA, and with the coil live and
+VDDA applied last that well pulled rail 5 from 1.830 to 1.370 V and drove 156 mA into VDDA
+(design review, R14). The native device also carries every rail on its own: the thick-oxide
+NMOS collapses on the top rails at the slow corner, and the PMOS is five to nine times worse per
+um. The cost is width and gate charge. The NMOS alone needs 3150 um for 2.4 Ohm at tt with its
+straps, and its gate charge, the main dynamic load on VDDA, grows with that width, where a
+transmission gate of the same resistance would split it between two smaller devices. An open switch also conducts once the
+coil's trough comes within about 0.3 V of VSS, which sets the coil rating below.
+
 ## Pins
 
 | Pin | Direction | Level | Use |
@@ -41,20 +51,24 @@ applied last no rail loses more than its sink takes.
 
 ## Corners and views
 
-Every figure below was printed by one run of `signoff run signoff/rectifier.toml`, except where
-a row names another command. The corners are tt (3.3 V, 1.8 V, 27 C), slow (ss, 3.0 V, 1.62 V,
-0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C, resistors and capacitors
-low). Mismatch rows draw 30 fixed seeds at tt.
+Every figure below was printed by one run of `signoff run signoff/rectifier.toml` on a clean
+clone, except where a row names another command. The corners are tt (3.3 V, 1.8 V, 27 C), slow
+(ss, 3.0 V, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 3.6 V, 1.98 V, 70 C,
+resistors and capacitors low). Mismatch rows draw 30 fixed seeds at tt unless they name their
+corners.
 
-The view says what was simulated.
+The view says what was simulated. signoff's own table (`build/signoff/rectifier/spec/table.md`)
+reads a whole-macro row "met on the schematic" while any cell of its bench is simulated from
+its schematic. In this macro those cells are the reference, the tap string, the StrongARMs and
+the level shifters, which are not drawn yet.
 
-| View | Meaning |
-|---|---|
-| core extracted | the coil and rail comparators and the switch drivers from their extracted layouts (capacitance only), every other block from its xschem netlist with junction areas and estimated wire loads, the logic in Icarus through d_cosim driving kit buffer cells |
-| extracted | every cell of the bench from its extracted layout |
-| schematic | every cell from its xschem netlist |
-| model | the real-number model (`doc/model.md`), on parameters from block runs at the same corner, the drawn blocks extracted |
-| logic | `rtl/rail_select.sv` in Icarus, or its routed layout for the timing rows |
+| View | Meaning | signoff reads it as |
+|---|---|---|
+| stage extracted | the power stage (both slope comparators, the five drivers and switches, both muxes and the wiring between them) extracted flat from its layout (capacitance only), the reference, tap string, StrongARMs and level shifters from their xschem netlists with junction areas and estimated wire loads, the logic in Icarus through d_cosim driving kit buffer cells | met on the schematic |
+| extracted | every cell of the bench from its extracted layout | met |
+| schematic | every cell from its xschem netlist | met on the schematic |
+| model | the real-number model (`doc/model.md`), on parameters from block runs at the same corner, the drawn blocks extracted | met on the schematic |
+| logic | `rtl/rail_select.sv` in Icarus, or its routed layout for the timing rows | met |
 
 ## Regulation
 
@@ -63,29 +77,54 @@ five cycles.
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| Rails inside their windows | 5 | 5 | 5 | 5 | regulate | core extracted |
-| Lowest rail minus its tap, mV | -60 to 100 | -14.0 | -16.6 | -17.1 | regulate | core extracted |
-| Highest rail minus its tap, mV | -60 to 100 | 27.5 | 28.7 | 30.8 | regulate | core extracted |
-| Quiescent power from VDDA and VDDL, sinks excluded, uW | 280 at tt | 168.7 | | | regulate | core extracted |
-| Largest supply current in the first 100 ns, mA | 5 | 0.31 | 0.22 | 0.40 | regulate | core extracted |
+| Rails inside their windows | 5 | {function:tt} | {function:slow} | {function:fast} | regulate | stage extracted |
+| Lowest rail minus its tap, mV | -60 to 100 | {rail_low:tt:1} | {rail_low:slow:1} | {rail_low:fast:1} | regulate | stage extracted |
+| Highest rail minus its tap, mV | -60 to 100 | {rail_high:tt:1} | {rail_high:slow:1} | {rail_high:fast:1} | regulate | stage extracted |
+| Quiescent power from VDDA and VDDL, sinks excluded, uW | 280 at tt | {quiescent_power:tt:1} | | | regulate | stage extracted |
+| Largest supply current in the first 100 ns, mA | 5 | {regulate_start_current:tt:2} | {regulate_start_current:slow:2} | {regulate_start_current:fast:2} | regulate | stage extracted |
+
+![Rails against their taps over the regulation run](regulate.png)
+
+The plot shows each rail minus its own tap over the 12 coil cycles at each corner, with the
+window's limits dashed. Note that the quiescent power grew from 168.7 uW on the first drawn core
+to {quiescent_power:tt:1} uW, mostly in the redrawn slope comparators, whose larger followers and
+mirrors draw about 4.5 uA more each while the coil is live.
 
 ## Switch timing
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| COIL minus RAIL at switch turn-on, worst rail, mV | ±40 | 3.9 | -1.6 | 10.5 | turnon | core extracted |
-| The same on rail 5 under mismatch, 30 samples, mV | ±40 | -7.5 to 5.8 | | | turnmatch | core extracted |
-| Smallest charge of one visit, nC | 1 or more | 2.17 | 2.36 | 2.14 | turnon | core extracted |
-| Crossings with STOP still high when FIRE rises | 0 | 0 | 0 | 0 | turnon | core extracted |
-| Coil comparator timing against the crossing at 0.55 V/us, 1.45 to 1.95 V, ns | ±40 | 6.8 | -7.8 | 18.7 | cmsweep | extracted |
-| Coil comparator supply current over 1.45 to 1.95 V, % of its value at 1.66 V | ±20 | -6.2 | -4.5 | -7.4 | cmsweep | extracted |
-| Rail comparator trip against the tap at 0.2 V/us under mismatch, 30 samples, mV | ±40 | 4.3 to 14.4 | | | railtrip | extracted |
+| COIL minus RAIL at switch turn-on, worst rail, mV | ±40 | {turnon_error:tt:1} | {turnon_error:slow:1} | {turnon_error:fast:1} | turnon | stage extracted |
+| The same on rail 5 under mismatch, 30 samples, mV | ±40 | {turnon_mismatch:span} | | | turnmatch | stage extracted |
+| Smallest charge of one visit, nC | 1 or more | {visit_charge:tt:2} | {visit_charge:slow:2} | {visit_charge:fast:2} | turnon | stage extracted |
+| Crossings with STOP still high when FIRE rises | 0 | {stop_low_at_fire:tt} | {stop_low_at_fire:slow} | {stop_low_at_fire:fast} | turnon | stage extracted |
+| Coil comparator timing against the crossing at 0.55 V/us, 1.45 to 1.95 V, ns | ±40 | {cm_residual:tt:1} | {cm_residual:slow:1} | {cm_residual:fast:1} | cmsweep | extracted |
+| Coil comparator supply current over 1.45 to 1.95 V, % of its value at 1.66 V | ±20 | {cm_current:tt:1} | {cm_current:slow:1} | {cm_current:fast:1} | cmsweep | extracted |
+| Rail comparator trip against the tap at 0.2 V/us under mismatch, 30 samples, mV | ±40 | {rail_trip:span} | | | railtrip | extracted |
+
+![Turn-on error against rail](turnon.png)
+
+The plot shows COIL minus RAIL when each rail's switch passes its threshold, at each corner
+(`turnon`).
+
+The drawn blocks are also signed off alone, each by its own configuration on its extracted
+layout, at tt, slow and fast.
+
+| Figure | Limit | tt | slow | fast | Configuration |
+|---|---|---|---|---|---|
+| Comparator timing against the crossing, worst over 1.45 to 1.95 V, ns | ±40 | {cmp:residual_timing:tt:1} | {cmp:residual_timing:slow:1} | {cmp:residual_timing:fast:1} | `slope_comparator` |
+| Driver delay from FIRE to the rail 5 switch's threshold, ns | 10 | {drv:gate_delay:tt:2} | {drv:gate_delay:slow:2} | {drv:gate_delay:fast:2} | `switch_driver` |
+| Switch on-resistance at RAIL 1.83 V, GN at VDDA, 10 mA, straps included (rc), Ohm | 3.5 (2.5 at tt, stretch) | {sw:on_resistance:tt:2} | {sw:on_resistance:slow:2} | {sw:on_resistance:fast:2} | `rail_switch` |
+| Largest tap excursion at a SEL handover, mV | 10 | {mux:handover_disturbance:tt:2} | {mux:handover_disturbance:slow:2} | {mux:handover_disturbance:fast:2} | `analog_mux` |
+| Delay from FIRE to each switch past its threshold through the stage's wiring, worst channel, ns | 10 | {stage:stage_delay:tt:2} | {stage:stage_delay:slow:2} | {stage:stage_delay:fast:2} | `power_stage` |
 
 The comparator's timing is also held to ±40 ns at the two crossings of passives against
-transistors, where it reads +36.8 ns (ss, resistors and capacitors low) and -33.3 ns (ff, high),
-in `signoff run signoff/slope_comparator.toml`. The driver's delay from FIRE to the rail 5
-switch's threshold is 2.29, 2.90 and 1.95 ns at tt, slow and fast against a 10 ns budget, in
-`signoff run signoff/switch_driver.toml`.
+transistors, where it reads {cmp:residual_timing:slow_passive:1} ns (ss, resistors and capacitors
+low) and {cmp:residual_timing:fast_passive:1} ns (ff, high), and under mismatch with 30 samples at
+fast and at both crossings, where it spans {cmp:mismatch:span} ns (row
+`residual_timing_mismatch`). The switch's resistance is read from Magic's resistance
+extraction, which joins each 87.5 um finger at one point of its strip and so reads more strap
+resistance than the finger has. Its schematic gives 2.12 Ohm at tt.
 
 ## Clocked comparators
 
@@ -104,11 +143,11 @@ corner's own temperature and supply. The trim search chose code 4 at every corne
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| Worst step error against 66 mV a step, % | ±15 | -0.75 | 0.36 | -2.21 | refstep | schematic |
+| Worst step error against 66 mV a step, % | ±15 | {reference_step:tt:2} | {reference_step:slow:2} | {reference_step:fast:2} | refstep | schematic |
 | Reference and string supply current, uA | | 9.85 | 9.01 | 10.93 | refstep | schematic |
-| Reference settled to 1 % after VDDA rises, us | 50 | 2.79 | 3.50 | 2.17 | startup | schematic |
-| Comparator bias at its operating current after VDDA rises, us | 50 | 5.13 | 6.34 | 3.79 | startup | core extracted |
-| Phase margin of the reference loop, degrees | 45 | 85.5 | 85.6 | 85.7 | stability | schematic |
+| Reference settled to 1 % after VDDA rises, us | 50 | {ref_startup:tt:2} | {ref_startup:slow:2} | {ref_startup:fast:2} | startup | schematic |
+| Comparator bias at its operating current after VDDA rises, us | 50 | {bias_startup:tt:2} | {bias_startup:slow:2} | {bias_startup:fast:2} | startup | comparator extracted |
+| Phase margin of the reference loop, degrees | 45 | {ref_stability:tt:1} | {ref_stability:slow:1} | {ref_stability:fast:1} | stability | schematic |
 
 The step (TAP5 / 5) at each trim code, from the block runs of the `model` bench at each corner
 and its own temperature and supply (`parameters.txt` in each run folder, view schematic):
@@ -130,12 +169,28 @@ and its own temperature and supply (`parameters.txt` in each run folder, view sc
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| RST_N falling to the rail 5 switch back under its threshold, ns | 100 | 26.9 | 31.6 | 22.6 | safety | core extracted |
-| A 100 ns fall of VDDL to the switch back under its threshold, ns | 100 | 79.1 | 87.9 | 79.0 | safety | core extracted |
-| Closures with VDDL at 0 V, or at 1.0 V with RST_N low | 0 | 0 | 0 | 0 | safety | core extracted |
-| Switch gates on during a 10 us VDDA ramp applied last | 0 | 0 | 0 | 0 | powerup | core extracted |
-| Rail droop beyond the sinks over that ramp, uV | 1000 | 4.9 | 5.3 | 5.7 | powerup | core extracted |
-| Current into VDDA over that ramp, uA | 50 | 9.6 | 8.1 | 12.2 | powerup | core extracted |
+| RST_N falling to the rail 5 switch back under its threshold, ns | 100 | {reset_open:tt:1} | {reset_open:slow:1} | {reset_open:fast:1} | safety | stage extracted |
+| A 100 ns fall of VDDL to the switch back under its threshold, ns | 100 | {vddl_loss_open:tt:1} | {vddl_loss_open:slow:1} | {vddl_loss_open:fast:1} | safety | stage extracted |
+| Closures with VDDL at 0 V, or at 1.0 V with RST_N low | 0 | {vddl_loss_closed:tt} | {vddl_loss_closed:slow} | {vddl_loss_closed:fast} | safety | stage extracted |
+| Switch gates on during a 10 us VDDA ramp applied last | 0 | {powerup_closed:tt} | {powerup_closed:slow} | {powerup_closed:fast} | powerup | stage extracted |
+| Rail droop beyond the sinks over that ramp, uV | 1000 | {powerup_droop:tt:1} | {powerup_droop:slow:1} | {powerup_droop:fast:1} | powerup | stage extracted |
+| Current into VDDA over that ramp, uA | 50 | {powerup_vdda_in:tt:1} | {powerup_vdda_in:slow:1} | {powerup_vdda_in:fast:1} | powerup | stage extracted |
+
+## Absolute maximum ratings
+
+Each rating comes from the run that it names. Beyond them the macro was not simulated.
+
+| Rating | Value | Run |
+|---|---|---|
+| Unloaded coil swing, peak about VMID | 1.3 V | `offleak`: the largest swing at which an open switch leaks less than 1 % of its rail's 20 uA sink, averaged over a coil period, is {offleak:tt} V at tt, {offleak:slow} V at slow and {offleak:fast} V at fast. At 1.3 V the worst leak is {off_leak_rated:fast:0} nA at fast (row `off_leak_rated`, 200 nA at every corner) |
+| VDDA with VDDL at its lowest | 3.6 V with 1.62 V | `turnon`, `safety` and `powerup` at sf, 0 C (`make crossings`, crossing shifter_high) |
+| VDDA at its lowest with VDDL at its highest | 3.0 V with 1.98 V | the same benches at fs, 70 C (crossing shifter_low) |
+| Supply order | any, VDDA last included | `powerup`: VDDA ramped last with VDDL, VMID and the coil live (rows `powerup_closed`, `powerup_droop`, `powerup_vdda_in`) |
+| Loss of VDDL while a switch conducts | allowed | `safety`: VDDL removed 50 ns into a conduction (rows `vddl_loss_open`, `vddl_loss_closed`) |
+
+The coil rating is the swing of the coil alone, with no switch closed. A loaded tank swings less,
+so 1.3 V unloaded leaves each rail's leakage under 1 % of its sink. Past about 2 V the coil's
+trough forward-biases the switches' junctions.
 
 ## Model
 
@@ -145,20 +200,20 @@ for the transistor benches, and it is compared with the transistors on the regul
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| Coil cycles until all five rails rise from VMID into their windows and stay | 100 | 18 | 17 | 18 | model | model |
-| Efficiency, power into the rails over power leaving the coil, % | 85, stretch | 92.22 | 91.17 | 92.25 | model | model |
-| Largest difference of a rail's mean from the transistors, mV | 20 | 6.58 | 6.24 | 9.04 | agreement | model against core extracted |
+| Coil cycles until all five rails rise from VMID into their windows and stay | 100 | {model_rise:tt} | {model_rise:slow} | {model_rise:fast} | model | model |
+| Efficiency, power into the rails over power leaving the coil, % | 85, stretch | {efficiency:tt:2} | {efficiency:slow:2} | {efficiency:fast:2} | model | model |
+| Largest difference of a rail's mean from the transistors, mV | 20 | {model_agreement:tt:2} | {model_agreement:slow:2} | {model_agreement:fast:2} | agreement | model against stage extracted |
 
 Rail means over the last five of 12 coil cycles of the regulation case, in mV above VMID
 (`agreement`):
 
 | Rail | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---|---|---|---|---|---|---|
-| 1 | 75.8 | 72.0 | 77.4 | 77.0 | 74.2 | 70.4 |
-| 2 | 139.2 | 142.4 | 140.9 | 142.0 | 136.3 | 141.0 |
-| 3 | 201.9 | 205.6 | 203.9 | 208.3 | 198.0 | 202.6 |
-| 4 | 264.4 | 271.0 | 265.8 | 272.0 | 259.4 | 268.5 |
-| 5 | 326.0 | 331.4 | 329.1 | 329.2 | 320.7 | 327.6 |
+| 1 | {means:tt:model1} | {means:tt:transistor1} | {means:slow:model1} | {means:slow:transistor1} | {means:fast:model1} | {means:fast:transistor1} |
+| 2 | {means:tt:model2} | {means:tt:transistor2} | {means:slow:model2} | {means:slow:transistor2} | {means:fast:model2} | {means:fast:transistor2} |
+| 3 | {means:tt:model3} | {means:tt:transistor3} | {means:slow:model3} | {means:slow:transistor3} | {means:fast:model3} | {means:fast:transistor3} |
+| 4 | {means:tt:model4} | {means:tt:transistor4} | {means:slow:model4} | {means:slow:transistor4} | {means:fast:model4} | {means:fast:transistor4} |
+| 5 | {means:tt:model5} | {means:tt:transistor5} | {means:slow:model5} | {means:slow:transistor5} | {means:fast:model5} | {means:fast:transistor5} |
 
 ![Rise of the rails from VMID on the model at tt](rise.png)
 
@@ -193,21 +248,42 @@ extraction rules, and the fast library is at 1.95 V, because the kit has none at
 
 ## Layout
 
-The coil and rail comparators and the switch drivers are drawn with the kit's device generators
-and extracted. Each has a configuration of its own of kind analog with zero DRC errors (the
-kit's KLayout deck and Magic's full rules) and an LVS match.
+The power stage and its leaves are drawn with the kit's device generators and extracted. Each
+has a configuration of its own of kind analog with zero DRC errors (the kit's KLayout deck and
+Magic's full rules) and an LVS match, and the stage's own configuration checks the leaves again
+as it places them.
 
-| Cell | Size | Area |
-|---|---|---|
-| `slope_comparator` | 139.6 x 41.4 um | 5782 um2 |
-| `switch_driver` | 122.1 x 46.9 um | 5729 um2 |
+| Cell | Size | Area | Configuration |
+|---|---|---|---|
+| `slope_comparator` | 170.5 x 36.0 um | 6134 um2 | `signoff/slope_comparator.toml` |
+| `switch_driver` | 96.0 x 29.1 um | 2795 um2 | `signoff/switch_driver.toml` |
+| `rail_switch` | 96.0 x 53.8 um | 5167 um2 | `signoff/rail_switch.toml` |
+| `analog_mux` | 19.5 x 5.3 um | 103 um2 | `signoff/analog_mux.toml` |
+| `power_stage` | 507.0 x 164.9 um | 83599 um2 | `signoff/power_stage.toml` |
 
-![Drawn slope comparator](slope_comparator_layout.png)
+The stage places five channels side by side at a 96 um pitch. Each is a driver with its switch
+directly above it, so that GN joins them by abutment on a 2 um strap. COIL runs along the
+switches on a metal 5 plate from edge to edge, and each RAIL leaves on the top edge. The muxes
+sit below the drivers and the two comparators at the bottom, two cell rows away from GN and
+SEL, under a VSS plate on metal 5. The logic inputs, TAP1 to TAP5, VDDL and COIL enter on the
+left edge, VDDA and VSS on the bottom edge, and VDDA reaches the driver row from both ends.
 
-![Drawn switch driver](switch_driver_layout.png)
+![Power stage](power_stage_layout.png)
+
+![Slope comparator](slope_comparator_layout.png)
+
+![Switch driver](switch_driver_layout.png)
+
+![Rail switch](rail_switch_layout.png)
+
+![Analog mux](analog_mux_layout.png)
+
+The comparator's high-gain node OUTA carries 8.9 fF of wiring, over the 8 fF aimed at, because
+about 4.4 fF of it lies inside the pair and second-stage devices themselves.
 
 ## Making the figures
 
-`make test` runs every configuration. `make plots` redraws `rise.png` and `trim.png` with
-gnuplot from the last run folder of the rectifier (`scripts/datasheet_plots.tcl`), and the
-layout pictures come from `scripts/layout_png.py`.
+`make test` runs every configuration. `make plots` redraws `rise.png`, `trim.png`,
+`regulate.png` and `turnon.png` with gnuplot from the last run folder of the rectifier
+(`scripts/datasheet_plots.tcl`), and `make pictures` draws the layout pictures with
+`scripts/layout_png.py`.

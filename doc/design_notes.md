@@ -863,8 +863,8 @@ and almost all of it is charge sharing rather than overlap: OUT still holds the 
 when the new channel closes, and its 60 fF load plus about 9 fF of its own share charge with the
 new tap (264 mV x 69 fF / 2.07 pF = 8.8 mV for the 5 to 1 handover). The old channel opens 8 to
 16 ns before the new one closes at every corner. The bench now puts the tap string's own 40 x
-40 um MIM capacitor on each tap, which reads 5.13, 5.08 and 5.87 mV (`signoff run
-signoff/analog_mux.toml`). Note that the rail comparator's DC input draws more charge than the
+40 um MIM capacitor on each tap, which reads 5.87, 5.13 and 6.81 mV at tt, slow and fast
+(`signoff run signoff/analog_mux.toml`). Note that the rail comparator's DC input draws more charge than the
 bench's 60 fF: a run with the comparator's schematic as TAPSEL's load read 7.2 mV at tt.
 
 ## Power stage assembled
@@ -884,3 +884,12 @@ the FIRE and STOP straps, whose via pads stood within 0.3 um of the VDDL, CHARGE
 stubs running between them to the left edge, so FIRE and STOP now rise in a right-hand margin
 where the straps end. The metal 5 COIL column also ended in a sliver under 1.6 um wide, and it
 now runs 1.5 um past its via.
+
+The extracted stage (857 devices and 2204 wiring capacitors, `signoff run
+signoff/power_stage.toml`) was read for the coupling that finding 16 of the review was about.
+No GN line couples to RAILSEL, TAPSEL or any inner node of either comparator (DCX, X, DCS, ACS,
+OUTA). Each SEL line couples 0.12 to 0.18 fF to RAILSEL and to TAPSEL, most of it inside the
+mux's own channel devices (0.13 to 0.15 fF with the mux extracted alone), and no SEL line
+reaches a comparator's inner node. TAPSEL carries 24.3 fF in all and RAILSEL 133.4 fF, 26.7 fF
+of it to the rail comparator's X through C1. Each GN line carries 575 fF, nearly all of it in its
+own switch (261 fF to COIL, 234 fF to its rail).
