@@ -61,17 +61,17 @@ the worst corner to the nearer limit.
 
 | Row | Limit | tt | slow | fast | Margin | Bench | View | signoff reads |
 |---|---|---|---|---|---|---|---|---|
-| Turn-on error, mV | ±40 | {turnon_error:tt:1} | {turnon_error:slow:1} | {turnon_error:fast:1} | {margin:turnon_error:-40:40:1} | turnon | stage extracted | met on the schematic |
-| Offset sigma, mV (30 samples) | 6 | {offset_sigma:tt:2} | 3.14 | 3.20 | {margin:offset_sigma::6:2} | offset | schematic | met on the schematic |
-| Reference step error, % | ±15 | {reference_step:tt:2} | {reference_step:slow:2} | {reference_step:fast:2} | {margin:reference_step:-15:15:2} | refstep | schematic | met on the schematic |
-| Lowest rail minus tap, mV | -60 to 100 | {rail_low:tt:1} | {rail_low:slow:1} | {rail_low:fast:1} | {margin:rail_low:-60:100:1} | regulate | stage extracted | met on the schematic |
-| Highest rail minus tap, mV | -60 to 100 | {rail_high:tt:1} | {rail_high:slow:1} | {rail_high:fast:1} | {margin:rail_high:-60:100:1} | regulate | stage extracted | met on the schematic |
-| Rails in window (function) | 5 | {function:tt} | {function:slow} | {function:fast} | 0 | regulate | stage extracted | met on the schematic |
-| Reference start-up, us | 50 | {ref_startup:tt:2} | {ref_startup:slow:2} | {ref_startup:fast:2} | {margin:ref_startup::50:1} | startup | schematic | met on the schematic |
-| Quiescent power, uW | 280 at tt | {quiescent_power:tt:1} | | | {margin:quiescent_power::280:1} | regulate | stage extracted | met on the schematic |
-| Model against transistors, rail means, mV | 20 | {model_agreement:tt:2} | {model_agreement:slow:2} | {model_agreement:fast:2} | {margin:model_agreement::20:1} | agreement | model against stage extracted | met on the schematic |
-| Rise from VMID, coil cycles | 100 | {model_rise:tt} | {model_rise:slow} | {model_rise:fast} | {margin:model_rise::100:0} | model | model | met on the schematic |
-| Efficiency, % (stretch) | 85 or more | {efficiency:tt:2} | {efficiency:slow:2} | {efficiency:fast:2} | {margin:efficiency:85::2} | model | model | met on the schematic |
+| Turn-on error, mV | ±40 | 3.4 | -4.4 | 12.8 | 27.2 | turnon | stage extracted | met on the schematic |
+| Offset sigma, mV (30 samples) | 6 | 3.18 | 3.14 | 3.20 | 2.80 | offset | schematic | met on the schematic |
+| Reference step error, % | ±15 | -0.75 | 0.36 | -2.21 | 12.79 | refstep | schematic | met on the schematic |
+| Lowest rail minus tap, mV | -60 to 100 | -14.0 | -13.6 | -15.6 | 44.4 | regulate | stage extracted | met on the schematic |
+| Highest rail minus tap, mV | -60 to 100 | 26.5 | 25.2 | 31.0 | 69.0 | regulate | stage extracted | met on the schematic |
+| Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | stage extracted | met on the schematic |
+| Reference start-up, us | 50 | 2.79 | 3.51 | 2.17 | 46.5 | startup | schematic | met on the schematic |
+| Quiescent power, uW | 280 at tt | 201.3 | | | 78.7 | regulate | stage extracted | met on the schematic |
+| Model against transistors, rail means, mV | 20 | 4.48 | 4.35 | 9.19 | 10.8 | agreement | model against stage extracted | met on the schematic |
+| Rise from VMID, coil cycles | 100 | 18 | 18 | 13 | 82 | model | model | met on the schematic |
+| Efficiency, % (stretch) | 85 or more | 92.74 | 92.31 | 92.88 | 7.31 | model | model | met on the schematic |
 
 The offset sigmas at slow and fast came from `signoff sim signoff/rectifier.toml offset
 --corner slow --samples 30` (and `--corner fast`) on the same StrongARM, because a sign-off run
@@ -127,11 +127,16 @@ scripts/crossings.tcl JOBS NAME ...` runs only the named benches or crossings). 
 too long for CI. `make pictures` redraws the layout pictures. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
 `doc/model.md` tells how to run the real-number model on a parameter file.
 
-A whole `.ci/run` on a clean clone took 19 minutes on 8 cores and 116 minutes of CPU in all
-(measured with `/usr/bin/time` around `bash .ci/run`), so a 2-core machine needs about an hour. The regulation run is the longest single run, at about 10 minutes of CPU a corner on
-one thread. `agreement` runs the same deck again, because benches share no results, so it takes
-about 11 minutes of CPU a corner with its block runs and the model. The 30 mismatch samples of
-`turnmatch` take about 12 minutes of CPU together, and `model` about 1.5 minutes a corner.
+A whole `.ci/run` on a clean clone took 38 minutes on 8 cores and 229 minutes of CPU in all
+(measured with `/usr/bin/time` around `bash .ci/run`, with a run of `make crossings` at the
+lowest priority sharing the machine), so a 2-core machine needs about two hours. That is over
+the 30 minutes and about 150 minutes of CPU aimed at, because the whole-macro benches now
+simulate the power stage extracted flat, 857 devices and 2204 wiring capacitors. The regulation
+run is the longest single run, at 17 minutes of CPU a corner on one thread against 8.5 minutes
+before the stage was drawn, and `agreement` runs the same deck again, because benches share no
+results. `turnon` takes 3.4 minutes of CPU a corner. The design notes give the breakdown and
+the savings that were tried and not taken, because they would not simulate the extraction as
+Magic writes it.
 
 ## Layout of the project
 

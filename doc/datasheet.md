@@ -77,30 +77,30 @@ five cycles.
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| Rails inside their windows | 5 | {function:tt} | {function:slow} | {function:fast} | regulate | stage extracted |
-| Lowest rail minus its tap, mV | -60 to 100 | {rail_low:tt:1} | {rail_low:slow:1} | {rail_low:fast:1} | regulate | stage extracted |
-| Highest rail minus its tap, mV | -60 to 100 | {rail_high:tt:1} | {rail_high:slow:1} | {rail_high:fast:1} | regulate | stage extracted |
-| Quiescent power from VDDA and VDDL, sinks excluded, uW | 280 at tt | {quiescent_power:tt:1} | | | regulate | stage extracted |
-| Largest supply current in the first 100 ns, mA | 5 | {regulate_start_current:tt:2} | {regulate_start_current:slow:2} | {regulate_start_current:fast:2} | regulate | stage extracted |
+| Rails inside their windows | 5 | 5 | 5 | 5 | regulate | stage extracted |
+| Lowest rail minus its tap, mV | -60 to 100 | -14.0 | -13.6 | -15.6 | regulate | stage extracted |
+| Highest rail minus its tap, mV | -60 to 100 | 26.5 | 25.2 | 31.0 | regulate | stage extracted |
+| Quiescent power from VDDA and VDDL, sinks excluded, uW | 280 at tt | 201.3 | | | regulate | stage extracted |
+| Largest supply current in the first 100 ns, mA | 5 | 0.31 | 0.21 | 0.39 | regulate | stage extracted |
 
 ![Rails against their taps over the regulation run](regulate.png)
 
 The plot shows each rail minus its own tap over the 12 coil cycles at each corner, with the
 window's limits dashed. Note that the quiescent power grew from 168.7 uW on the first drawn core
-to {quiescent_power:tt:1} uW, mostly in the redrawn slope comparators, whose larger followers and
+to 201.3 uW, mostly in the redrawn slope comparators, whose larger followers and
 mirrors draw about 4.5 uA more each while the coil is live.
 
 ## Switch timing
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| COIL minus RAIL at switch turn-on, worst rail, mV | ±40 | {turnon_error:tt:1} | {turnon_error:slow:1} | {turnon_error:fast:1} | turnon | stage extracted |
-| The same on rail 5 under mismatch, 30 samples, mV | ±40 | {turnon_mismatch:span} | | | turnmatch | stage extracted |
-| Smallest charge of one visit, nC | 1 or more | {visit_charge:tt:2} | {visit_charge:slow:2} | {visit_charge:fast:2} | turnon | stage extracted |
-| Crossings with STOP still high when FIRE rises | 0 | {stop_low_at_fire:tt} | {stop_low_at_fire:slow} | {stop_low_at_fire:fast} | turnon | stage extracted |
-| Coil comparator timing against the crossing at 0.55 V/us, 1.45 to 1.95 V, ns | ±40 | {cm_residual:tt:1} | {cm_residual:slow:1} | {cm_residual:fast:1} | cmsweep | extracted |
-| Coil comparator supply current over 1.45 to 1.95 V, % of its value at 1.66 V | ±20 | {cm_current:tt:1} | {cm_current:slow:1} | {cm_current:fast:1} | cmsweep | extracted |
-| Rail comparator trip against the tap at 0.2 V/us under mismatch, 30 samples, mV | ±40 | {rail_trip:span} | | | railtrip | extracted |
+| COIL minus RAIL at switch turn-on, worst rail, mV | ±40 | 3.4 | -4.4 | 12.8 | turnon | stage extracted |
+| The same on rail 5 under mismatch, 30 samples, mV | ±40 | -5.7 to 4.7 | | | turnmatch | stage extracted |
+| Smallest charge of one visit, nC | 1 or more | 2.15 | 2.25 | 2.19 | turnon | stage extracted |
+| Crossings with STOP still high when FIRE rises | 0 | 0 | 0 | 0 | turnon | stage extracted |
+| Coil comparator timing against the crossing at 0.55 V/us, 1.45 to 1.95 V, ns | ±40 | -5.1 | -14.9 | 23.3 | cmsweep | extracted |
+| Coil comparator supply current over 1.45 to 1.95 V, % of its value at 1.66 V | ±20 | -0.9 | -1.7 | -1.2 | cmsweep | extracted |
+| Rail comparator trip against the tap at 0.2 V/us under mismatch, 30 samples, mV | ±40 | 5.4 to 15.3 | | | railtrip | extracted |
 
 ![Turn-on error against rail](turnon.png)
 
@@ -112,16 +112,16 @@ layout, at tt, slow and fast.
 
 | Figure | Limit | tt | slow | fast | Configuration |
 |---|---|---|---|---|---|
-| Comparator timing against the crossing, worst over 1.45 to 1.95 V, ns | ±40 | {cmp:residual_timing:tt:1} | {cmp:residual_timing:slow:1} | {cmp:residual_timing:fast:1} | `slope_comparator` |
-| Driver delay from FIRE to the rail 5 switch's threshold, ns | 10 | {drv:gate_delay:tt:2} | {drv:gate_delay:slow:2} | {drv:gate_delay:fast:2} | `switch_driver` |
-| Switch on-resistance at RAIL 1.83 V, GN at VDDA, 10 mA, straps included (rc), Ohm | 3.5 (2.5 at tt, stretch) | {sw:on_resistance:tt:2} | {sw:on_resistance:slow:2} | {sw:on_resistance:fast:2} | `rail_switch` |
-| Largest tap excursion at a SEL handover, mV | 10 | {mux:handover_disturbance:tt:2} | {mux:handover_disturbance:slow:2} | {mux:handover_disturbance:fast:2} | `analog_mux` |
-| Delay from FIRE to each switch past its threshold through the stage's wiring, worst channel, ns | 10 | {stage:stage_delay:tt:2} | {stage:stage_delay:slow:2} | {stage:stage_delay:fast:2} | `power_stage` |
+| Comparator timing against the crossing, worst over 1.45 to 1.95 V, ns | ±40 | -5.1 | -14.9 | 23.3 | `slope_comparator` |
+| Driver delay from FIRE to the rail 5 switch's threshold, ns | 10 | 2.25 | 2.90 | 1.89 | `switch_driver` |
+| Switch on-resistance at RAIL 1.83 V, GN at VDDA, 10 mA, straps included (rc), Ohm | 3.5 (2.5 at tt, stretch) | 2.40 | 2.91 | 2.25 | `rail_switch` |
+| Largest tap excursion at a SEL handover, mV | 10 | 5.87 | 5.13 | 6.81 | `analog_mux` |
+| Delay from FIRE to each switch past its threshold through the stage's wiring, worst channel, ns | 10 | 2.42 | 3.23 | 1.96 | `power_stage` |
 
 The comparator's timing is also held to ±40 ns at the two crossings of passives against
-transistors, where it reads {cmp:residual_timing:slow_passive:1} ns (ss, resistors and capacitors
-low) and {cmp:residual_timing:fast_passive:1} ns (ff, high), and under mismatch with 30 samples at
-fast and at both crossings, where it spans {cmp:mismatch:span} ns (row
+transistors, where it reads 23.5 ns (ss, resistors and capacitors
+low) and -23.3 ns (ff, high), and under mismatch with 30 samples at
+fast and at both crossings, where it spans -31.7 to 36.8 ns (row
 `residual_timing_mismatch`). The switch's resistance is read from Magic's resistance
 extraction, which joins each 87.5 um finger at one point of its strip and so reads more strap
 resistance than the finger has. Its schematic gives 2.12 Ohm at tt.
@@ -143,11 +143,11 @@ corner's own temperature and supply. The trim search chose code 4 at every corne
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| Worst step error against 66 mV a step, % | ±15 | {reference_step:tt:2} | {reference_step:slow:2} | {reference_step:fast:2} | refstep | schematic |
+| Worst step error against 66 mV a step, % | ±15 | -0.75 | 0.36 | -2.21 | refstep | schematic |
 | Reference and string supply current, uA | | 9.85 | 9.01 | 10.93 | refstep | schematic |
-| Reference settled to 1 % after VDDA rises, us | 50 | {ref_startup:tt:2} | {ref_startup:slow:2} | {ref_startup:fast:2} | startup | schematic |
-| Comparator bias at its operating current after VDDA rises, us | 50 | {bias_startup:tt:2} | {bias_startup:slow:2} | {bias_startup:fast:2} | startup | comparator extracted |
-| Phase margin of the reference loop, degrees | 45 | {ref_stability:tt:1} | {ref_stability:slow:1} | {ref_stability:fast:1} | stability | schematic |
+| Reference settled to 1 % after VDDA rises, us | 50 | 2.79 | 3.51 | 2.17 | startup | schematic |
+| Comparator bias at its operating current after VDDA rises, us | 50 | 5.09 | 6.27 | 3.86 | startup | comparator extracted |
+| Phase margin of the reference loop, degrees | 45 | 85.5 | 85.6 | 85.7 | stability | schematic |
 
 The step (TAP5 / 5) at each trim code, from the block runs of the `model` bench at each corner
 and its own temperature and supply (`parameters.txt` in each run folder, view schematic):
@@ -169,12 +169,12 @@ and its own temperature and supply (`parameters.txt` in each run folder, view sc
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| RST_N falling to the rail 5 switch back under its threshold, ns | 100 | {reset_open:tt:1} | {reset_open:slow:1} | {reset_open:fast:1} | safety | stage extracted |
-| A 100 ns fall of VDDL to the switch back under its threshold, ns | 100 | {vddl_loss_open:tt:1} | {vddl_loss_open:slow:1} | {vddl_loss_open:fast:1} | safety | stage extracted |
-| Closures with VDDL at 0 V, or at 1.0 V with RST_N low | 0 | {vddl_loss_closed:tt} | {vddl_loss_closed:slow} | {vddl_loss_closed:fast} | safety | stage extracted |
-| Switch gates on during a 10 us VDDA ramp applied last | 0 | {powerup_closed:tt} | {powerup_closed:slow} | {powerup_closed:fast} | powerup | stage extracted |
-| Rail droop beyond the sinks over that ramp, uV | 1000 | {powerup_droop:tt:1} | {powerup_droop:slow:1} | {powerup_droop:fast:1} | powerup | stage extracted |
-| Current into VDDA over that ramp, uA | 50 | {powerup_vdda_in:tt:1} | {powerup_vdda_in:slow:1} | {powerup_vdda_in:fast:1} | powerup | stage extracted |
+| RST_N falling to the rail 5 switch back under its threshold, ns | 100 | 19.6 | 20.3 | 18.6 | safety | stage extracted |
+| A 100 ns fall of VDDL to the switch back under its threshold, ns | 100 | 69.4 | 73.6 | 70.4 | safety | stage extracted |
+| Closures with VDDL at 0 V, or at 1.0 V with RST_N low | 0 | 0 | 0 | 0 | safety | stage extracted |
+| Switch gates on during a 10 us VDDA ramp applied last | 0 | 0 | 0 | 0 | powerup | stage extracted |
+| Rail droop beyond the sinks over that ramp, uV | 1000 | 17.3 | 17.0 | 17.7 | powerup | stage extracted |
+| Current into VDDA over that ramp, uA | 50 | 9.6 | 8.1 | 12.2 | powerup | stage extracted |
 
 ## Absolute maximum ratings
 
@@ -182,14 +182,14 @@ Each rating comes from the run that it names. Beyond them the macro was not simu
 
 | Rating | Value | Run |
 |---|---|---|
-| Unloaded coil swing, peak about VMID | 1.3 V | `offleak`: the largest swing at which an open switch leaks less than 1 % of its rail's 20 uA sink, averaged over a coil period, is {offleak:tt} V at tt, {offleak:slow} V at slow and {offleak:fast} V at fast. At 1.3 V the worst leak is {off_leak_rated:fast:0} nA at fast (row `off_leak_rated`, 200 nA at every corner) |
+| Unloaded coil swing, peak about VMID | 1.3 V | `offleak`: the largest swing at which an open switch leaks less than 1 % of its rail's 20 uA sink, averaged over a coil period, is 1.41 V at tt, 1.47 V at slow and 1.32 V at fast. At 1.3 V the worst leak is 107 nA at fast (row `off_leak_rated`, 200 nA at every corner) |
 | VDDA with VDDL at its lowest | 3.6 V with 1.62 V | `turnon`, `safety` and `powerup` at sf, 0 C (`make crossings`, crossing shifter_high) |
 | VDDA at its lowest with VDDL at its highest | 3.0 V with 1.98 V | the same benches at fs, 70 C (crossing shifter_low) |
 | Supply order | any, VDDA last included | `powerup`: VDDA ramped last with VDDL, VMID and the coil live (rows `powerup_closed`, `powerup_droop`, `powerup_vdda_in`) |
 | Loss of VDDL while a switch conducts | allowed | `safety`: VDDL removed 50 ns into a conduction (rows `vddl_loss_open`, `vddl_loss_closed`) |
 
 The coil rating is the swing of the coil alone, with no switch closed. A loaded tank swings less,
-so 1.3 V unloaded leaves each rail's leakage under 1 % of its sink. Past about 2 V the coil's
+so 1.3 V unloaded leaves each rail's leakage under 1 % of its sink.
 trough forward-biases the switches' junctions.
 
 ## Model
@@ -200,20 +200,20 @@ for the transistor benches, and it is compared with the transistors on the regul
 
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
-| Coil cycles until all five rails rise from VMID into their windows and stay | 100 | {model_rise:tt} | {model_rise:slow} | {model_rise:fast} | model | model |
-| Efficiency, power into the rails over power leaving the coil, % | 85, stretch | {efficiency:tt:2} | {efficiency:slow:2} | {efficiency:fast:2} | model | model |
-| Largest difference of a rail's mean from the transistors, mV | 20 | {model_agreement:tt:2} | {model_agreement:slow:2} | {model_agreement:fast:2} | agreement | model against stage extracted |
+| Coil cycles until all five rails rise from VMID into their windows and stay | 100 | 18 | 18 | 13 | model | model |
+| Efficiency, power into the rails over power leaving the coil, % | 85, stretch | 92.74 | 92.31 | 92.88 | model | model |
+| Largest difference of a rail's mean from the transistors, mV | 20 | 4.48 | 4.35 | 9.19 | agreement | model against stage extracted |
 
 Rail means over the last five of 12 coil cycles of the regulation case, in mV above VMID
 (`agreement`):
 
 | Rail | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---|---|---|---|---|---|---|
-| 1 | {means:tt:model1} | {means:tt:transistor1} | {means:slow:model1} | {means:slow:transistor1} | {means:fast:model1} | {means:fast:transistor1} |
-| 2 | {means:tt:model2} | {means:tt:transistor2} | {means:slow:model2} | {means:slow:transistor2} | {means:fast:model2} | {means:fast:transistor2} |
-| 3 | {means:tt:model3} | {means:tt:transistor3} | {means:slow:model3} | {means:slow:transistor3} | {means:fast:model3} | {means:fast:transistor3} |
-| 4 | {means:tt:model4} | {means:tt:transistor4} | {means:slow:model4} | {means:slow:transistor4} | {means:fast:model4} | {means:fast:transistor4} |
-| 5 | {means:tt:model5} | {means:tt:transistor5} | {means:slow:model5} | {means:slow:transistor5} | {means:fast:model5} | {means:fast:transistor5} |
+| 1 | 72.9 | 71.8 | 73.8 | 71.2 | 74.8 | 71.1 |
+| 2 | 139.5 | 140.8 | 141.4 | 140.8 | 136.7 | 141.4 |
+| 3 | 203.0 | 205.0 | 205.5 | 208.6 | 198.3 | 203.6 |
+| 4 | 266.1 | 270.6 | 269.2 | 273.5 | 260.0 | 269.2 |
+| 5 | 329.0 | 331.2 | 332.5 | 333.7 | 321.4 | 327.4 |
 
 ![Rise of the rails from VMID on the model at tt](rise.png)
 

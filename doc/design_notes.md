@@ -809,10 +809,11 @@ the output pair was split between the rows, and the MIM capacitors held the edge
 switch should abut. The driver is now 96.0 x 29.11 um (2794.6 um2, 48.8 % of the old 5729 um2),
 with the output pair in one band along the top edge under a 2.0 um GN strap on metal 2 and 3,
 and VDDA on a 0.8 um strap from edge to edge. Every series stack is one diffusion, 24 nets share
-15 tracks, and each MIM capacitor sits over the shifter NMOS it belongs to. Its row reads 2.10,
-2.70 and 1.77 ns closing and 3.13, 3.09 and 3.26 ns opening at tt, slow and fast (`signoff run
-signoff/switch_driver.toml`), against 2.25, 2.86 and 1.92 ns closing for the old cell, and a
-0.05 ns step moved every figure by 0.009 ns or less.
+15 tracks, and each MIM capacitor sits over the shifter NMOS it belongs to. Into the old 2800 um switch's gate its
+row read 2.10, 2.70 and 1.77 ns closing and 3.13, 3.09 and 3.26 ns opening at tt, slow and fast
+(`signoff run signoff/switch_driver.toml`), against 2.25, 2.86 and 1.92 ns closing for the old
+cell, and a 0.05 ns step moved every figure by 0.009 ns or less. Into the 3150 um switch that
+the stage now holds (below) it reads 2.25, 2.90 and 1.89 ns closing.
 
 Three faults were met on the way. The first extraction put 10.5 fF between FIRE and STOP,
 whose edge-to-edge tracks lay side by side, so five drivers would have put about 52 fF between
@@ -893,3 +894,36 @@ mux's own channel devices (0.13 to 0.15 fF with the mux extracted alone), and no
 reaches a comparator's inner node. TAPSEL carries 24.3 fF in all and RAILSEL 133.4 fF, 26.7 fF
 of it to the rail comparator's X through C1. Each GN line carries 575 fF, nearly all of it in its
 own switch (261 fF to COIL, 234 fF to its rail).
+
+## Model block runs stopped by a model check
+
+The first sign-off run on the drawn stage (`.ci/run` on a clean clone) failed `model_rise` and
+`model_agreement` at slow, and the planted fault `swapped_strongarm_inputs` could then catch
+nothing. The model's coil comparator block run stopped with "Fatal: Pclm = -0.00835358 is not
+positive" for the comparator's 0.75/13.5 sinks: at ss the kit's thick-oxide NMOS bin for that
+size gives a negative Pclm. signoff starts its own decks with the model parameter check off
+(`ng_nomodcheck`), so `cmsweep` and every other deck at slow ran, but `model/parameters.tcl`
+wrote its own start-up file without it. The block runs now start ngspice as signoff starts its
+decks, and `model` at slow gives 18 cycles and 92.31 % (`signoff sim signoff/rectifier.toml
+model --corner slow`).
+
+## Whole-macro runs on the extracted stage
+
+With the stage extracted flat, `regulate` at tt takes 17.0 minutes of CPU against 8.5 on the
+first drawn core, whose comparators and drivers were extracted alone and the rest of the stage
+simulated from schematics (`signoff sim signoff/rectifier.toml regulate --corner tt`), and
+`turnon` 3.4 against 0.9 minutes. The stage holds 857 devices and 2204 wiring capacitors. In a
+copy of the `turnon` run folder at tt, run with `ngspice -b` on one thread, the wiring
+capacitors cost 13 % of the time. Merging the parallel fingers of the switches and drivers into
+one device each would save 43 % with the same turn-on error to 0.001 mV, but signoff simulates
+Magic's extraction as it is, finger by finger, so that saving is not taken. Device bypass made
+the run slower and moved the turn-on error by 0.14 mV, so it is not used either. The figures are
+kept at the tolerances and steps of the time-step study above.
+
+The time step was checked again on the extracted stage. Halving the maximum step of `turnon`
+from 8 to 4 ns at fast moved the worst turn-on error from 12.81 to 12.89 mV and the smallest
+visit charge from 2.192 to 2.193 nC (`signoff sim signoff/rectifier.toml turnon --corner fast
+--at max_step=4n`), and halving that of `stagedelay` at slow moved the stage delay from 3.23 to
+3.24 ns (`signoff sim signoff/power_stage.toml stagedelay --corner slow --at max_step=4n`).
+`regulate` was not rerun at half step on the extracted stage, because one run takes 17 minutes
+of CPU at tt. Its step was chosen by the study above on the first drawn core.
