@@ -80,7 +80,8 @@ antiphase: all
 	signoff sim signoff/rectifier.toml antiphase --corner tt
 
 # Run the regulation bench at fast with the coil at its rated 1.3 V peak unloaded swing,
-# outside CI
+# outside CI. signoff sim also judges the quiescent power row here, which the specification
+# sets at typical alone, so the target reports that row as missed.
 strongcoil: all
 	signoff sim signoff/rectifier.toml regulate --corner fast --at emf_peak=65m --out build/signoff/strongcoil
 

@@ -925,5 +925,17 @@ from 8 to 4 ns at fast moved the worst turn-on error from 12.81 to 12.89 mV and 
 visit charge from 2.192 to 2.193 nC (`signoff sim signoff/rectifier.toml turnon --corner fast
 --at max_step=4n`), and halving that of `stagedelay` at slow moved the stage delay from 3.23 to
 3.24 ns (`signoff sim signoff/power_stage.toml stagedelay --corner slow --at max_step=4n`).
-`regulate` was not rerun at half step on the extracted stage, because one run takes 17 minutes
-of CPU at tt. Its step was chosen by the study above on the first drawn core.
+Halving that of `regulate` at tt from 8 to 4 ns moved the lowest rail from -13.96 to -13.93 mV,
+the highest from 26.52 to 26.54 mV, every rail's mean by 0.03 mV or less and the quiescent power
+from 201.31 to 201.29 uW (`signoff sim signoff/rectifier.toml regulate --corner tt --at
+max_step=4n`).
+
+## Regulation with the coil at its rated swing
+
+With the EMF raised to 65 mV, which swings the coil 1.3 V peak unloaded, the regulation run at
+fast kept all five rails in their windows, the lowest at -25.3 mV and the highest at +31.2 mV
+against -15.6 and +31.0 mV at 40 mV, with the loaded coil peaking 1.22 V above VMID (`make
+strongcoil`, which runs `signoff sim signoff/rectifier.toml regulate --corner fast --at
+emf_peak=65m`). The lower rail minimum comes from the open switches' leakage on the troughs.
+Note that the target ends with an error, because `signoff sim` also judges the quiescent power
+row at fast (308.6 uW), where the specification sets it at typical alone.
