@@ -38,21 +38,9 @@ set last_x $channel_x(5)
 set ring_left [expr {$first_x - $unit_half_width - $ring_margin}]
 set ring_right [expr {$last_x + $unit_half_width + $ring_margin}]
 
-# Substrate ring, same construction as the row rings
+# Substrate ring
 puts "analog_mux: drawing the guard ring"
-foreach y [list $ring_top $ring_bottom] {
-    horizontal mvpsd $y [expr {$ring_left - 0.205}] [expr {$ring_right + 0.205}] 0.41
-}
-foreach x [list $ring_left $ring_right] {
-    vertical mvpsd $x $ring_bottom $ring_top 0.41
-}
-set_box $ring_left $ring_bottom $ring_right $ring_top
-kit_draw sky130::mvsubconn_guard_draw
-foreach y [list $ring_top $ring_bottom] {
-    set_box [expr {$ring_left + 0.3}] [expr {$y - 0.085}] [expr {$ring_right - 0.3}] [expr {$y + 0.085}]
-    kit_draw sky130::mcon_draw
-    horizontal m1 $y $ring_left $ring_right 0.4
-}
+ring_box n $ring_left $ring_bottom $ring_right $ring_top
 
 # Widen the bottom rail into the VSS strap
 rect m1 [expr {$ring_left - 0.2}] $bottom_edge [expr {$ring_right + 0.2}] [expr {$ring_bottom + 0.2}]

@@ -253,113 +253,6 @@ proc wire_unit {side name nets supply} {
     }
 }
 
-# Generate every unit of both rows, then set the rows and the channel's trunks
-# from bottom to top
-proc lay_rows {trunk_order} {
-    global rows rail trunk_y trunk_x trunk_width row_y trunk_space ring_margin
-    foreach side {n p} {
-        set height($side) 0
-        foreach {group supply units} $rows($side) {
-            foreach {name type w l nf orient nets} $units {
-                generate $name $type $w $l $nf $orient
-                set height($side) [expr {max($height($side), [lindex [unit_size $name] 1])}]
-            }
-        }
-    }
-    set rail(n_outer) [snapped [expr {-$height(n) / 2.0 - $ring_margin}]]
-    set rail(n_inner) [snapped [expr {$height(n) / 2.0 + $ring_margin}]]
-    set y [expr {$rail(n_inner) + 1.2 - $trunk_space}]
-    set previous 0
-    foreach net $trunk_order {
-        set width [expr {[info exists trunk_width($net)] ? $trunk_width($net) : 0.4}]
-        set y [expr {$y + $previous / 2.0 + $trunk_space + $width / 2.0}]
-        set trunk_y($net) [snapped $y]
-        set trunk_x($net) {}
-        set previous $width
-    }
-    set rail(p_inner) [snapped [expr {$y + $previous / 2.0 + 1.0}]]
-    set row_y(n) 0
-    set row_y(p) [snapped [expr {$rail(p_inner) + $ring_margin + $height(p) / 2.0}]]
-    set rail(p_outer) [snapped [expr {$rail(p_inner) + $height(p) + 2 * $ring_margin}]]
-}
-
-# Place the units of both rows in their groups from x = 0 and wire them. A ring
-# on another supply than its neighbour's stands apart by the well spacing.
-# Returns the rings' spans as {side left right supply}.
-proc place_rows {} {
-    global rows row_y unit_gap well_gap ring_margin
-    set spans {}
-    foreach side {n p} {
-        set cursor 0
-        set last_supply ""
-        foreach {group supply units} $rows($side) {
-            if {$last_supply ne "" && $supply ne $last_supply} {
-                set cursor [expr {$cursor + $well_gap}]
-            }
-            set left $cursor
-            set cursor [expr {$cursor + $ring_margin - $unit_gap($side)}]
-            foreach {name type w l nf orient nets} $units {
-                set width [lindex [unit_size $name] 0]
-                set cursor [expr {$cursor + $unit_gap($side)}]
-                place_center $name [expr {$cursor + $width / 2.0}] $row_y($side)
-                set cursor [expr {$cursor + $width}]
-                wire_unit $side $name $nets $supply
-            }
-            set cursor [snapped [expr {$cursor + $ring_margin}]]
-            lappend spans [list $side $left $cursor $supply]
-            set last_supply $supply
-        }
-    }
-    return $spans
-}
-
-# Draw a guard ring around each group, merge abutting rings on one supply, run
-# metal 1 along both long sides and tie each run to its supply trunk. The
-# substrate ring's diffusion is widened to 0.41 um first, because the kit's
-# narrow ring gets a thick-oxide strip under the 0.6 um minimum width wherever no
-# device lies close to it. Returns the runs as {side left right supply}.
-proc draw_rings {spans} {
-    global rail
-    foreach span $spans {
-        lassign $span side left right supply
-        set inner $rail(${side}_inner)
-        set outer $rail(${side}_outer)
-        if {$side eq "n"} {
-            foreach y [list $inner $outer] {
-                horizontal mvpsd $y [expr {$left - 0.205}] [expr {$right + 0.205}] 0.41
-            }
-            foreach x [list $left $right] {
-                vertical mvpsd $x $outer $inner 0.41
-            }
-            set_box $left $inner $right $outer
-            kit_draw sky130::mvsubconn_guard_draw
-        } else {
-            set_box $left $inner $right $outer
-            kit_draw sky130::mvnwell_draw
-        }
-    }
-    set runs {}
-    foreach span $spans {
-        lassign $span side left right supply
-        lassign [lindex $runs end] run_side run_left run_right run_supply
-        if {[llength $runs] > 0 && $run_side eq $side && $run_supply eq $supply && $run_right == $left} {
-            lset runs end 2 $right
-        } else {
-            lappend runs $span
-        }
-    }
-    foreach run $runs {
-        lassign $run side left right supply
-        foreach y [list $rail(${side}_inner) $rail(${side}_outer)] {
-            set_box [expr {$left + 0.3}] [expr {$y - 0.085}] [expr {$right - 0.3}] [expr {$y + 0.085}]
-            kit_draw sky130::mcon_draw
-            horizontal m1 $y $left $right 0.4
-        }
-        riser $side [expr {$left + 0.4}] $supply
-    }
-    return $runs
-}
-
 # Tie a ring's inner rail to a supply trunk, on metal 2 below the channel and
 # on metal 4 above it
 proc riser {side x net} {
@@ -390,15 +283,6 @@ proc draw_trunks {trunk_order} {
         set xs [lsort -real $trunk_x($net)]
         horizontal m3 $trunk_y($net) [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] $width
     }
-}
-
-# Label a port on its trunk, at the trunk's first connection
-proc trunk_port {net index} {
-    global trunk_y trunk_x trunk_width
-    set x [lindex [lsort -real $trunk_x($net)] 0]
-    set half [expr {([info exists trunk_width($net)] ? $trunk_width($net) : 0.4) / 2.0}]
-    port_label $net metal3 [expr {$x - 0.25}] [expr {$trunk_y($net) - $half}] \
-        [expr {$x + 0.25}] [expr {$trunk_y($net) + $half}] $index
 }
 
 # Stacks and shared diffusions
@@ -499,7 +383,9 @@ proc pack_tracks {spans {space 0.4}} {
 }
 
 # Draw a guard ring on one box, with contacts and metal 1 along its top and
-# bottom, the substrate ring widened as in draw_rings
+# bottom. The substrate ring's diffusion is widened to 0.41 um first, because
+# the kit's narrow ring gets a thick-oxide strip under the 0.6 um minimum width
+# wherever no device lies close to it.
 proc ring_box {side left bottom right top} {
     if {$side eq "n"} {
         foreach y [list $bottom $top] {

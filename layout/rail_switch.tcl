@@ -129,19 +129,7 @@ rect m4 [expr {$bar_left - $bar_width / 2.0}] $rail_bus_bottom \
 # Draw the substrate ring, widened as in the other cells, with contacts on
 # every side
 puts "rail_switch: drawing the ring"
-foreach y [list $ring_bottom $ring_top] {
-    horizontal mvpsd $y [expr {$ring_left - 0.205}] [expr {$ring_right + 0.205}] 0.41
-}
-foreach x [list $ring_left $ring_right] {
-    vertical mvpsd $x $ring_bottom $ring_top 0.41
-}
-set_box $ring_left $ring_bottom $ring_right $ring_top
-kit_draw sky130::mvsubconn_guard_draw
-foreach y [list $ring_bottom $ring_top] {
-    set_box [expr {$ring_left + 0.3}] [expr {$y - 0.085}] [expr {$ring_right - 0.3}] [expr {$y + 0.085}]
-    kit_draw sky130::mcon_draw
-    horizontal m1 $y $ring_left $ring_right 0.4
-}
+ring_box n $ring_left $ring_bottom $ring_right $ring_top
 foreach x [list $ring_left $ring_right] {
     set_box [expr {$x - 0.085}] [expr {$ring_bottom + 0.3}] [expr {$x + 0.085}] [expr {$ring_top - 0.3}]
     kit_draw sky130::mcon_draw

@@ -95,7 +95,7 @@ set capacitors {
     cc2 cb   VSS mck1
 }
 
-# Step a unit's centre along its row, as place_rows does
+# Step a unit's centre along its row
 proc plan_row {side origin} {
     global rows unit_gap well_gap ring_margin center_x
     set spans {}

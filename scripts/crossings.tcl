@@ -149,27 +149,32 @@ append document "leaves (both comparators, the drivers, switches and muxes) from
 append document "reference, tap string, StrongARMs and level shifters from their schematics, which is why signoff\n"
 append document "says \"on the schematic\" for a bench that holds both. The rows and their status are signoff's own\n"
 append document "table for the last run of each bench. A bench that did not finish is listed as such.\n\n"
+# Turn the rows of one run's table into lines of the document, first column given
+proc table_lines {table first log} {
+    set lines ""
+    if {[file exists $table]} {
+        set channel [open $table]
+        foreach line [lrange [split [read $channel] \n] 2 end] {
+            set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+            if {[llength $cells] >= 8} {
+                lassign $cells row limit worst unit where least greatest status
+                append lines "| $first | $row | $limit | $worst | $unit | $status |\n"
+            }
+        }
+        close $channel
+    }
+    if {$lines eq ""} {
+        set lines "| $first | | | | | no table: see $log |\n"
+    }
+    return $lines
+}
+
 foreach {name corner} $crossings {
     append document "## [string map {_ " "} $name] ([dict get $corner about])\n\n"
     append document "| Bench | Row | Limit | Worst | Unit | Status |\n|---|---|---|---|---|---|\n"
     foreach bench [benches_of $name] {
-        set table [file join build signoff cross_$name.sim.$bench spec table.md]
-        set rows 0
-        if {[file exists $table]} {
-            set channel [open $table]
-            foreach line [lrange [split [read $channel] \n] 2 end] {
-                set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
-                if {[llength $cells] >= 8} {
-                    lassign $cells row limit worst unit where least greatest status
-                    append document "| $bench | $row | $limit | $worst | $unit | $status |\n"
-                    incr rows
-                }
-            }
-            close $channel
-        }
-        if {$rows == 0} {
-            append document "| $bench | | | | | no table: see build/crossings/$name.$bench.log |\n"
-        }
+        append document [table_lines [file join build signoff cross_$name.sim.$bench spec table.md] \
+            $bench build/crossings/$name.$bench.log]
     }
     append document "\n"
 }
@@ -179,23 +184,8 @@ append document "samples at each passives crossing, from `signoff sim signoff/sl
 append document "--corner CORNER --samples 30`.\n\n"
 append document "| Crossing | Row | Limit | Worst | Unit | Status |\n|---|---|---|---|---|---|\n"
 foreach {name run} $sampled {
-    set table [file join build signoff cross_mismatch_$name spec table.md]
-    set rows 0
-    if {[file exists $table]} {
-        set channel [open $table]
-        foreach line [lrange [split [read $channel] \n] 2 end] {
-            set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
-            if {[llength $cells] >= 8} {
-                lassign $cells row limit worst unit where least greatest status
-                append document "| [string map {_ " "} $name] | $row | $limit | $worst | $unit | $status |\n"
-                incr rows
-            }
-        }
-        close $channel
-    }
-    if {$rows == 0} {
-        append document "| [string map {_ " "} $name] | | | | | no table: see build/crossings/$name.cmsweep.mismatch.log |\n"
-    }
+    append document [table_lines [file join build signoff cross_mismatch_$name spec table.md] \
+        [string map {_ " "} $name] build/crossings/$name.cmsweep.mismatch.log]
 }
 append document "\n"
 set channel [open $output w]

@@ -87,8 +87,10 @@ five cycles.
 
 The plot shows each rail minus its own tap over the 12 coil cycles at each corner, with the
 window's limits dashed. Note that the quiescent power grew from 168.7 uW on the first drawn core
-to 201.3 uW, mostly in the redrawn slope comparators, whose larger followers and
-mirrors draw about 4.5 uA more each while the coil is live.
+to 201.3 uW. The redrawn comparators draw 19.27 uA each at balance (`cmsweep` at tt,
+`signoff run signoff/slope_comparator.toml`) against 18.18 uA for the first drawn comparator in
+the same bench, which accounts for 7 uW. The
+rest flows while the drawn stage switches, and was not broken down further.
 
 ## Switch timing
 

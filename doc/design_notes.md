@@ -844,11 +844,21 @@ efficiency budget gives at tt. The gate charge grows by 12.5 % with the width. T
 metal 3 over 3 um wide (m3.3cd in the stage's first DRC run).
 
 The current densities at 10 mA, taken as steady, against the kit's average-current limits at a
-junction temperature of 90 C (the technology LEF of the kit's standard cells): the COIL plate
-on metal 5 (34 um where it enters at one edge) carries 0.3 mA/um against 10.17 mA/um, and the
-RAIL bars on metal 4 (17 bars of 1.4 um) 0.42 mA/um against 6.8 mA/um. Every via array carries
-under a tenth of its cuts' limit (via1 0.29 mA, via2 and via3 0.48 mA, via4 2.49 mA a cut). GN
-carries 15.8 pC an edge with 6 mA peaks at fast, two edges a coil cycle, so about 0.13 mA rms.
+junction temperature of 90 C (the technology LEF of the kit's standard cells), from the GDS that
+`make layout` writes (cuts counted with KLayout's region count on each via layer of the whole
+cell): the COIL plate on metal 5, 47.2 um high where it enters at one edge, carries 0.21 mA/um
+against 10.17 mA/um, and the 16 RAIL bars on metal 4 (22.4 um together) 0.45 mA/um against
+6.8 mA/um. The cell holds 493 via4 cuts, all on COIL, so 20 uA a cut against 2.49 mA, and 2764
+via2 cuts, 10364 via1 and 11385 via3 for COIL, RAIL and the GN risers together. Even if one net
+held only a third of the via2 cuts, it would carry 11 uA a cut against 480 uA. GN carries 15.8
+pC an edge with 6 mA peaks at fast, two edges a coil cycle, so about 0.13 mA rms.
+
+Two slips of the new script were caught on the way. The block's half height was first written
+as the 9.665 um of 16 fingers, which the first build with 17 fingers showed as an unchanged
+cell height, and it is now taken from the finger count. With an odd finger count the lowest strip of a block is RAIL, below
+the lowest COIL strip, and the bars, which started at the lowest COIL strip, missed it: LVS
+reported "nfet_05v0_nvt: 2 in the layout, 1 in the schematic" (`signoff run
+signoff/rail_switch.toml`). The bars now span every strip.
 
 ## Analog mux layout and its handover
 
