@@ -938,7 +938,11 @@ visit charge from 2.192 to 2.193 nC (`signoff sim signoff/rectifier.toml turnon 
 Halving that of `regulate` at tt from 8 to 4 ns moved the lowest rail from -13.96 to -13.93 mV,
 the highest from 26.52 to 26.54 mV, every rail's mean by 0.03 mV or less and the quiescent power
 from 201.31 to 201.29 uW (`signoff sim signoff/rectifier.toml regulate --corner tt --at
-max_step=4n`).
+max_step=4n`). Halving the step of `offleak` at fast from 10 to 5 ns moved the leakage at
+the rated swing from 107.289 to 107.291 nA and left the largest swing at 1.320 V, and halving
+that of `turnmatch` from 2 to 1 ns moved the nominal run's turn-on error at tt from 0.220 to
+0.220 mV (0.2202 to 0.2197, `signoff sim signoff/rectifier.toml turnmatch --corner tt --samples
+0`, the mismatch samples not rerun).
 
 ## Regulation with the coil at its rated swing
 
