@@ -127,9 +127,9 @@ scripts/crossings.tcl JOBS NAME ...` runs only the named benches or crossings). 
 too long for CI. `make pictures` redraws the layout pictures. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
 `doc/model.md` tells how to run the real-number model on a parameter file.
 
-A whole `.ci/run` on a clean clone took 38 minutes on 8 cores and 229 minutes of CPU in all
-(measured with `/usr/bin/time` around `bash .ci/run`, with a run of `make crossings` at the
-lowest priority sharing the machine), so a 2-core machine needs about two hours. That is over
+A whole `.ci/run` on a clean clone took 33 minutes on 8 cores and 203 minutes of CPU in all
+(measured with `/usr/bin/time` around `bash .ci/run`, with three short bench runs sharing the
+machine in its first minutes), so a 2-core machine needs nearly two hours. That is over
 the 30 minutes and about 150 minutes of CPU aimed at, because the whole-macro benches now
 simulate the power stage extracted flat, 857 devices and 2204 wiring capacitors. The regulation
 run is the longest single run, at 17 minutes of CPU a corner on one thread against 8.5 minutes
