@@ -253,3 +253,9 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
      - ``turnon``, ``safety`` and ``powerup`` at both supply crossings in
        ``doc/crossings.md``. ``make plots`` draws ``doc/regulate.png`` and ``doc/turnon.png``
        from the sign-off run.
+   * - R23
+     - The VDDL-loss row hid that ``safety`` drops RST_N with VDDL; the reference start-up row
+       named a VDDA rise, not release from zero current.
+     - minor
+     - Both rows name their case; VDDL lost with RST_N high misses 100 ns.
+     - ``safety``, ``startup``

@@ -40,9 +40,11 @@ Reference Voltages", "Clocked Comparators" and "Continuous Comparator".
 | TRIM0 to TRIM2 | input | VDDA, static | reference trim, code 4 nominal |
 
 Apply VDDA and VDDL with RST_N low before VMID and the coil where you can. While RST_N is low,
-or VDDL is absent or below about 1.2 V, every switch is open. The switches and the rail mux are
-native NMOS with no PMOS half, so with the coil live and VDDA applied last no rail loses more
-than its sink takes, and the order above is a recommendation rather than a condition of safety.
+or VDDL is absent or below about 1.2 V, every switch is open. Where VDDL is lost while RST_N
+stays high, the switches open only after the driver's pull-up detects the loss, later than when
+RST_N falls with VDDL. The switches and the rail mux are native NMOS with no PMOS half, so with
+the coil live and VDDA applied last no rail loses more than its sink takes, and the order above
+is a recommendation rather than a condition of safety.
 
 ## Results
 
@@ -67,7 +69,7 @@ the worst corner to the nearer limit.
 | Lowest rail minus tap, mV | -60 to 100 | -14.0 | -13.6 | -15.6 | 44.4 | regulate | stage extracted | met on the schematic |
 | Highest rail minus tap, mV | -60 to 100 | 26.5 | 25.2 | 31.0 | 69.0 | regulate | stage extracted | met on the schematic |
 | Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | stage extracted | met on the schematic |
-| Reference start-up, us | 50 | 2.79 | 3.51 | 2.17 | 46.5 | startup | schematic | met on the schematic |
+| Reference start-up from zero current, VDDA steady, us | 50 | 2.79 | 3.51 | 2.17 | 46.5 | startup | schematic | met on the schematic |
 | Quiescent power, uW | 280 at tt | 201.3 | | | 78.7 | regulate | stage extracted | met on the schematic |
 | Model against transistors, rail means, mV | 20 | 4.48 | 4.35 | 9.19 | 10.8 | agreement | model against stage extracted | met on the schematic |
 | Rise from VMID, coil cycles | 100 | 18 | 18 | 13 | 82 | model | model | met on the schematic |

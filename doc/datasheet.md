@@ -45,9 +45,10 @@ coil's trough comes within about 0.3 V of VSS, which sets the coil rating below.
 | CLK | 1 MHz from the system |
 
 Apply VDDA and VDDL with RST_N low before VMID and the coil where you can. While RST_N is low,
-or VDDL is absent or below about 1.2 V, every switch is open and no rail is charged. The
-switches and the rail mux are native NMOS with no PMOS half, so with the coil live and VDDA
-applied last no rail loses more than its sink takes.
+or VDDL is absent or below about 1.2 V, every switch is open and no rail is charged. Where VDDL
+is lost while RST_N stays high, the switches open only after the driver's pull-up detects the
+loss, later than when RST_N falls with VDDL. The switches and the rail mux are native NMOS with
+no PMOS half, so with the coil live and VDDA applied last no rail loses more than its sink takes.
 
 ## Corners and views
 
@@ -147,9 +148,16 @@ corner's own temperature and supply. The trim search chose code 4 at every corne
 |---|---|---|---|---|---|---|
 | Worst step error against 66 mV a step, % | ±15 | -0.75 | 0.36 | -2.21 | refstep | schematic |
 | Reference and string supply current, uA | | 9.85 | 9.01 | 10.93 | refstep | schematic |
-| Reference settled to 1 % after VDDA rises, us | 50 | 2.79 | 3.51 | 2.17 | startup | schematic |
+| Reference settled to 1 % after release from zero current, VDDA steady, us | 50 | 2.79 | 3.51 | 2.17 | startup | schematic |
 | Comparator bias at its operating current after VDDA rises, us | 50 | 5.09 | 6.27 | 3.86 | startup | comparator extracted |
 | Phase margin of the reference loop, degrees | 45 | 85.5 | 85.6 | 85.7 | stability | schematic |
+
+The start-up row gives the slowest of the three cases of `startup`, the reference held at zero
+current on a steady VDDA and released. The bench's 10 us and 1 ms VDDA ramps settle sooner: at
+slow, 1.81 us after the 10 us ramp passes 90 %, and already settled when the 1 ms ramp passes
+99 % (`signoff sim signoff/rectifier.toml startup --corner slow`, schematic). A faster VDDA edge
+settles later than this row's figure, as a copy of the deck with a 100 ns ramp showed at slow,
+run once outside CI.
 
 The step (TAP5 / 5) at each trim code, from the block runs of the `model` bench at each corner
 and its own temperature and supply (`parameters.txt` in each run folder, view schematic):
@@ -172,11 +180,14 @@ and its own temperature and supply (`parameters.txt` in each run folder, view sc
 | Figure | Limit | tt | slow | fast | Bench | View |
 |---|---|---|---|---|---|---|
 | RST_N falling to the rail 5 switch back under its threshold, ns | 100 | 19.6 | 20.3 | 18.6 | safety | stage extracted |
-| A 100 ns fall of VDDL to the switch back under its threshold, ns | 100 | 69.4 | 73.6 | 70.4 | safety | stage extracted |
+| A 100 ns fall of VDDL, with RST_N falling with it, to the switch back under its threshold, ns | 100 | 69.4 | 73.6 | 70.4 | safety | stage extracted |
 | Closures with VDDL at 0 V, or at 1.0 V with RST_N low | 0 | 0 | 0 | 0 | safety | stage extracted |
 | Switch gates on during a 10 us VDDA ramp applied last | 0 | 0 | 0 | 0 | powerup | stage extracted |
 | Rail droop beyond the sinks over that ramp, uV | 1000 | 17.3 | 17.0 | 17.7 | powerup | stage extracted |
 | Current into VDDA over that ramp, uA | 50 | 9.6 | 8.1 | 12.2 | powerup | stage extracted |
+
+With RST_N held high while VDDL falls, the switch opens only when the driver's pull-up detects
+the loss, later than this row's 100 ns limit, while FIRE and STOP still end the visit.
 
 ## Absolute maximum ratings
 
@@ -188,7 +199,7 @@ Each rating comes from the run that it names. Beyond them the macro was not simu
 | VDDA with VDDL at its lowest | 3.6 V with 1.62 V | `turnon`, `safety` and `powerup` at sf, 0 C (`make crossings`, crossing shifter_high) |
 | VDDA at its lowest with VDDL at its highest | 3.0 V with 1.98 V | the same benches at fs, 70 C (crossing shifter_low) |
 | Supply order | any, VDDA last included | `powerup`: VDDA ramped last with VDDL, VMID and the coil live (rows `powerup_closed`, `powerup_droop`, `powerup_vdda_in`) |
-| Loss of VDDL while a switch conducts | allowed | `safety`: VDDL removed 50 ns into a conduction (rows `vddl_loss_open`, `vddl_loss_closed`) |
+| Loss of VDDL while a switch conducts | allowed | `safety`: VDDL removed 50 ns into a conduction, with RST_N falling with it (rows `vddl_loss_open`, `vddl_loss_closed`). With RST_N held high the switch opens later, when the driver's pull-up detects the loss |
 
 The coil rating is the swing of the coil alone, with no switch closed. A loaded tank swings less,
 so 1.3 V unloaded leaves each rail's leakage under 1 % of its sink.
