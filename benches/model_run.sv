@@ -28,7 +28,8 @@ module model_run;
     // Release reset after the first microsecond, as the transistor benches do
     initial #1005 rst_n = 1'b1;
 
-    // Start the tank at its negative peak and the rails where the run asks
+    // Start the tank at its negative peak, -0.7299 V at the 40 mV EMF and in proportion to the
+    // EMF as in the transistor benches' start pulse, and the rails where the run asks
     initial begin
         int rail;
         if (!$value$plusargs("records=%s", records_path)) $fatal(1, "no +records=FILE given");
@@ -41,7 +42,7 @@ module model_run;
         $fdisplay(records, "# energy into the rails and out of the coil (nJ)");
 
         #0;
-        dut.tank.set_state(-0.7299, 0.0);
+        dut.tank.set_state(-0.7299 * dut.emf_peak_v / 0.040, 0.0);
         if (start != "below_taps" && start != "vmid") $fatal(1, "+start must be below_taps or vmid");
         for (rail = 1; rail <= 5; rail++) begin
             dut.set_rail(rail, start == "vmid" ? 0.0 : dut.tap_v[rail] - 0.030);

@@ -224,9 +224,10 @@ run named here is a bench of ``signoff/rectifier.toml`` unless it says otherwise
        comparators, and a VSS plate on metal 5 covers them. The estimated loads have left
        ``spice/power_stage.spice``, and the whole-macro benches simulate the stage extracted
        flat with its wiring.
-     - ``turnon``, ``turnmatch``, ``regulate``, ``safety``, ``powerup`` and ``agreement`` on
-       the extracted stage at every corner. ``mux_handover`` in ``signoff/analog_mux.toml``
-       (row ``handover_disturbance``), and fault ``swapped_mux_select``, which must fail LVS.
+     - ``turnon``, ``turnmatch``, ``regulate`` (with the model's agreement), ``safety`` and
+       ``powerup`` on the extracted stage at every corner. ``mux_handover`` in
+       ``signoff/analog_mux.toml`` (row ``handover_disturbance``), and fault
+       ``swapped_mux_select``, which must fail LVS.
    * - R21
      - An off switch (GN at VSS, rail at 1.83 V) at fast leaked 55 nA with the coil's trough
        at 0.3 V and 1.5 uA at 0.2 V, because the native device's gate sits at VSS. A closer

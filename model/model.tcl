@@ -36,11 +36,16 @@ proc model::compile {folder bench} {
     return $image
 }
 
-# Run one model case and return its cycle records
-proc model::run {folder image parameters records cycles start step_ns} {
+# Run one model case and return its cycle records. The coil's EMF is the model's own 40 mV
+# peak unless one is given, in volts.
+proc model::run {folder image parameters records cycles start step_ns {emf_peak_v {}}} {
     set log [file join $folder [file rootname [file tail $records]].log]
+    set coil {}
+    if {$emf_peak_v ne ""} {
+        set coil [list +emf_peak_v=$emf_peak_v]
+    }
     set status [catch {exec vvp -n $image +parameters=$parameters +records=$records \
-            +cycles=$cycles +start=$start +step_ns=$step_ns >$log 2>@1} message]
+            +cycles=$cycles +start=$start +step_ns=$step_ns {*}$coil >$log 2>@1} message]
     set channel [open $log]
     set text [read $channel]
     close $channel

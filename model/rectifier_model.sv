@@ -39,6 +39,7 @@ module rectifier_model (
         load_parameters(path);
         if ($value$plusargs("step_ns=%f", step_ns) && step_ns <= 0.0) $fatal(1, "+step_ns must be positive");
         if ($value$plusargs("trim=%d", trim) && (trim < 0 || trim > 7)) $fatal(1, "+trim must be 0 to 7");
+        if ($value$plusargs("emf_peak_v=%f", emf_peak_v) && emf_peak_v <= 0.0) $fatal(1, "+emf_peak_v must be positive");
         for (index = 1; index <= 5; index++) tap_v[index] = tap_volts(trim, index);
     end
 

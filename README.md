@@ -71,7 +71,7 @@ the worst corner to the nearer limit.
 | Rails in window (function) | 5 | 5 | 5 | 5 | 0 | regulate | stage extracted | met on the schematic |
 | Reference start-up from zero current, VDDA steady, us | 50 | 2.79 | 3.51 | 2.17 | 46.5 | startup | schematic | met on the schematic |
 | Quiescent power, uW | 280 at tt | 201.3 | | | 78.7 | regulate | stage extracted | met on the schematic |
-| Model against transistors, rail means, mV | 20 | 4.48 | 4.35 | 9.19 | 10.8 | agreement | model against stage extracted | met on the schematic |
+| Model against transistors, rail means, mV | 20 | 4.48 | 4.35 | 9.19 | 10.8 | regulate | model against stage extracted | met on the schematic |
 | Rise from VMID, coil cycles | 100 | 18 | 18 | 13 | 82 | model | model | met on the schematic |
 | Efficiency, % (stretch) | 85 or more | 92.74 | 92.31 | 92.88 | 7.31 | model | model | met on the schematic |
 
@@ -150,7 +150,7 @@ Magic writes it.
 | `rtl/` | `rail_select`, the rail choice and its watchdog |
 | `model/` | the real-number SystemVerilog model, its block parameter runs and its records |
 | `flow/` | ORFS configuration, constraints and scripts that route `rail_select` and time it at slow and fast |
-| `benches/` | ngspice decks, the command benches (trim search, model, agreement, logic), the model's run top, the logic testbench and reset test, and the logic's d_cosim wrapper |
+| `benches/` | ngspice decks, the command benches (trim search, model, regulation with the model's agreement, logic), the model's run top, the logic testbench and reset test, and the logic's d_cosim wrapper |
 | `scripts/` | synthesis, the gate-netlist converter, the step-error figure, the crossing run, the layout pictures and the datasheet plots |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `tests/` | tests of the project's own scripts, the model and the logic, and the planted faults |

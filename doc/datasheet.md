@@ -215,10 +215,10 @@ for the transistor benches, and it is compared with the transistors on the regul
 |---|---|---|---|---|---|---|
 | Coil cycles until all five rails rise from VMID into their windows and stay | 100 | 18 | 18 | 13 | model | model |
 | Efficiency, power into the rails over power leaving the coil, % | 85, stretch | 92.74 | 92.31 | 92.88 | model | model |
-| Largest difference of a rail's mean from the transistors, mV | 20 | 4.48 | 4.35 | 9.19 | agreement | model against stage extracted |
+| Largest difference of a rail's mean from the transistors, mV | 20 | 4.48 | 4.35 | 9.19 | regulate | model against stage extracted |
 
 Rail means over the last five of 12 coil cycles of the regulation case, in mV above VMID
-(`agreement`):
+(`regulate`):
 
 | Rail | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---|---|---|---|---|---|---|

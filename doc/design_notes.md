@@ -952,4 +952,30 @@ against -15.6 and +31.0 mV at 40 mV, with the loaded coil peaking 1.22 V above V
 strongcoil`, which runs `signoff sim signoff/rectifier.toml regulate --corner fast --at
 emf_peak=65m`). The lower rail minimum comes from the open switches' leakage on the troughs.
 Note that the target ends with an error, because `signoff sim` also judges the quiescent power
-row at fast (308.6 uW), where the specification sets it at typical alone.
+row at fast (308.6 uW), where the specification sets it at typical alone. Since `regulate` also
+runs the model, the same target gives the model's agreement at that EMF: 13.23 mV, with every
+model rail mean 1.9 to 13.2 mV above the transistors' (rail 2 the largest), because the model's
+open switch carries no current while the transistors' open switches leak on the troughs. The
+rail figures above were unchanged by the merge of the two benches.
+
+## Two transistor runs of the regulation deck a corner
+
+`regulate`, a plain deck, and `agreement`, a command bench, each ran the same 12-cycle
+regulation deck on the extracted stage at every corner, because benches share no results. The
+specification's limits name the model's agreement `regulate.rail_mean_error_mv`. `regulate` is
+now one command bench, `benches/regulate.tcl`: it takes the model's parameters from this
+corner's block runs, runs the model on the regulation case, writes `benches/regulate.sp` under
+the corner's header and cells, runs it once, and prints every figure of that run's log, then the
+model's and the transistors' rail means and `rail_mean_error_mv`. `agreement` is gone. At tt it
+gave the figures of the sign-off run before it (lowest rail -13.96 mV, highest 26.52 mV,
+quiescent power 201.31 uW, agreement 4.48 mV) in 8.9 minutes of CPU for the whole bench, of
+which the block runs took 1.7 and the transistor run 7.1 (`signoff sim signoff/rectifier.toml
+regulate --corner tt`, timed with `time` on an otherwise idle machine).
+
+As a command bench the deck's log is no longer read by signoff as a plain deck's is. The bench
+fails on an ngspice error, a time step too small, an aborted simulation, any failed measure, an
+analysis at another temperature than the corner's, or a rail mean that is missing, repeated or
+not a number (the log checks of the model's block runs). A parameter that the run sets (`signoff
+sim ... --at max_step=4n` or `--at emf_peak=65m`) and the deck also defines is given again after
+the deck, so that the run's value wins as in a plain deck, and the model runs at the same EMF
+(`+emf_peak_v`, with its tank started at the negative peak in proportion).

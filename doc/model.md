@@ -66,21 +66,25 @@ would never charge its rail, and the model shows exactly that.
 
 ## Running it
 
-The signoff benches `model` and `agreement` run the block simulations and then the model at each
+The signoff benches `model` and `regulate` run the block simulations and then the model at each
 corner. `model` runs 120 coil cycles from VMID at a 4 ns step and prints `rise_cycles`, the
 first cycle from which every rail stays inside its window (60 mV below to 100 mV above its tap)
 to the end of the run, and `efficiency_pct`, the energy into the rails over the energy that
-leaves COIL through the switches in the last 20 cycles. `agreement` runs the regulation case,
-rails 30 mV below their taps, for 12 cycles at a 1 ns step on the model and on the transistors,
-and prints the largest difference of a rail's mean over the last five cycles.
+leaves COIL through the switches in the last 20 cycles. `regulate` runs the regulation case,
+rails 30 mV below their taps, for 12 cycles, on the model at a 1 ns step and once on the
+transistors (the deck `benches/regulate.sp`, whose regulation figures it prints too), and
+prints `rail_mean_error_mv`, the largest difference of a rail's mean over the last five cycles.
+Where the run sets the coil's EMF (`signoff sim ... --at emf_peak=65m`), the model runs at the
+same EMF.
 
 To run the model by hand on a parameter file:
 
     iverilog -g2012 -o model.vvp -f model/sources.f benches/model_run.sv
     vvp -n model.vvp +parameters=FILE +records=rise.txt +cycles=120 +start=vmid +step_ns=4
 
-`+start=below_taps` starts each rail 30 mV below its tap, and `+trim=N` picks the trim code (4
-unless given). Each line of the records file holds one coil cycle: each rail's lowest and
+`+start=below_taps` starts each rail 30 mV below its tap, `+trim=N` picks the trim code (4
+unless given), and `+emf_peak_v=V` sets the coil's EMF peak (0.040 V unless given; the tank
+starts at its negative peak in proportion). Each line of the records file holds one coil cycle: each rail's lowest and
 highest level against its tap (mV), each rail's mean above VMID (mV), and the energy into the
 rails and out of COIL (nJ). `tests/cases/design_target_parameters.txt` holds the first-cut
 targets of the design and serves the logic testbench.
