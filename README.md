@@ -129,16 +129,15 @@ scripts/crossings.tcl JOBS NAME ...` runs only the named benches or crossings). 
 too long for CI. `make pictures` redraws the layout pictures. `make flow` takes the logic through the OpenROAD flow by hand in `build/flow`, and
 `doc/model.md` tells how to run the real-number model on a parameter file.
 
-A whole `.ci/run` on a clean clone took 33 minutes on 8 cores and 203 minutes of CPU in all
-(measured with `/usr/bin/time` around `bash .ci/run`, with three short bench runs sharing the
-machine in its first minutes), so a 2-core machine needs nearly two hours. That is over
-the 30 minutes and about 150 minutes of CPU aimed at, because the whole-macro benches now
-simulate the power stage extracted flat, 857 devices and 2204 wiring capacitors. The regulation
-run is the longest single run, at 17 minutes of CPU a corner on one thread against 8.5 minutes
-before the stage was drawn, and `agreement` runs the same deck again, because benches share no
-results. `turnon` takes 3.4 minutes of CPU a corner. The design notes give the breakdown and
-the savings that were tried and not taken, because they would not simulate the extraction as
-Magic writes it.
+A whole `.ci/run` on a clean clone with an empty HOME took 15 minutes 22 seconds on 8 cores
+and 81 minutes of CPU in all (measured with `/usr/bin/time -v` around `bash .ci/run`, with
+nothing else running), inside the 30 minutes and about 150 minutes of CPU aimed at, so a 2-core
+machine needs at least 41 minutes. The whole-macro benches simulate the power stage extracted
+flat, 857 devices and 2204 wiring capacitors. `regulate` is the longest single bench: one
+transistor run of the regulation deck a corner, which also gives the model's agreement, took
+7.3 to 8.3 minutes a corner in that run, and `turnon` 1.1 to 1.3 minutes (from the file times
+of their run folders). The design notes give the breakdown and the savings that were tried and
+not taken, because they would not simulate the extraction as Magic writes it.
 
 ## Layout of the project
 

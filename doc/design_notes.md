@@ -970,7 +970,11 @@ model's and the transistors' rail means and `rail_mean_error_mv`. `agreement` is
 gave the figures of the sign-off run before it (lowest rail -13.96 mV, highest 26.52 mV,
 quiescent power 201.31 uW, agreement 4.48 mV) in 8.9 minutes of CPU for the whole bench, of
 which the block runs took 1.7 and the transistor run 7.1 (`signoff sim signoff/rectifier.toml
-regulate --corner tt`, timed with `time` on an otherwise idle machine).
+regulate --corner tt`, timed with `time` on an otherwise idle machine). The transistor run
+took 7.1 minutes here against the 17.0 recorded above for the same deck; the two were timed
+under different loads of the machine, and the cause of the difference was not separated. A
+whole `.ci/run` on a clean clone then took 15 minutes 22 seconds on 8 cores and 81 minutes of
+CPU, against 33 minutes and 203 minutes of CPU before.
 
 As a command bench the deck's log is no longer read by signoff as a plain deck's is. The bench
 fails on an ngspice error, a time step too small, an aborted simulation, any failed measure, an
