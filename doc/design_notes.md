@@ -956,7 +956,12 @@ row at fast (308.6 uW), where the specification sets it at typical alone. Since 
 runs the model, the same target gives the model's agreement at that EMF: 13.23 mV, with every
 model rail mean 1.9 to 13.2 mV above the transistors' (rail 2 the largest), because the model's
 open switch carries no current while the transistors' open switches leak on the troughs. The
-rail figures above were unchanged by the merge of the two benches.
+rail figures above were unchanged by the merge of the two benches. Halving the deck's maximum
+step from 8 to 4 ns moved the lowest rail from -25.34 to -25.32 mV, the highest from 31.20 to
+31.23 mV and the agreement from 13.23 to 13.20 mV (`signoff sim signoff/rectifier.toml regulate
+--corner fast --at emf_peak=65m --at max_step=4n`), and halving the model's step from 1 to
+0.5 ns on the same parameters moved no rail mean by more than 0.19 mV (`vvp` on the run
+folder's `model.vvp` and `parameters.txt`).
 
 ## Two transistor runs of the regulation deck a corner
 
@@ -970,9 +975,9 @@ model's and the transistors' rail means and `rail_mean_error_mv`. `agreement` is
 gave the figures of the sign-off run before it (lowest rail -13.96 mV, highest 26.52 mV,
 quiescent power 201.31 uW, agreement 4.48 mV) in 8.9 minutes of CPU for the whole bench, of
 which the block runs took 1.7 and the transistor run 7.1 (`signoff sim signoff/rectifier.toml
-regulate --corner tt`, timed with `time` on an otherwise idle machine). The transistor run
-took 7.1 minutes here against the 17.0 recorded above for the same deck; the two were timed
-under different loads of the machine, and the cause of the difference was not separated. A
+regulate --corner tt`, timed with `time` on an otherwise idle machine). The 17.0 minutes
+recorded above for the same deck were timed under another load of the machine, and the cause of
+the difference was not separated. A
 whole `.ci/run` on a clean clone then took 15 minutes 22 seconds on 8 cores and 81 minutes of
 CPU, against 33 minutes and 203 minutes of CPU before.
 

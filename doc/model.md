@@ -84,7 +84,7 @@ To run the model by hand on a parameter file:
 
 `+start=below_taps` starts each rail 30 mV below its tap, `+trim=N` picks the trim code (4
 unless given), and `+emf_peak_v=V` sets the coil's EMF peak (0.040 V unless given; the tank
-starts at its negative peak in proportion). Each line of the records file holds one coil cycle: each rail's lowest and
-highest level against its tap (mV), each rail's mean above VMID (mV), and the energy into the
-rails and out of COIL (nJ). `tests/cases/design_target_parameters.txt` holds the first-cut
+starts at its negative peak in proportion). Each line of the records file holds one coil
+cycle: each rail's lowest and highest level against its tap (mV), each rail's mean above VMID
+(mV), and the energy into the rails and out of COIL (nJ). `tests/cases/design_target_parameters.txt` holds the first-cut
 targets of the design and serves the logic testbench.
